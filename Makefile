@@ -1,0 +1,46 @@
+# rekeep: build every cell from source, then print the results table.
+#   make          cells (mag, gds, lef), verilog, results table
+#   make test     the project's own tests (pytest)
+#   make views    copy built LEF and Verilog over the committed views (after a change)
+PYTHON ?= python3
+export PYTHONPATH := $(CURDIR)$(if $(PYTHONPATH),:$(PYTHONPATH))
+
+# Cells drawn so far; the rest stand in signoff/pending.
+CELLS := sky130_rk_sc_hd__aotap_1 sky130_rk_sc_hd__hdrsw_1
+
+MAG := $(CELLS:%=build/mag/%.mag)
+GDS := $(CELLS:%=build/gds/%.gds)
+LEF := $(CELLS:%=build/lef/%.lef)
+VLOG := $(CELLS:%=build/verilog/%.v)
+
+.PHONY: all cells verilog report test views clean
+all: cells verilog report
+
+cells: $(GDS) $(LEF)
+
+build/mag/%.mag: cells/%/layout.py rekeep/layout/*.py
+	@mkdir -p build/mag
+	$(PYTHON) cells/$*/layout.py build/mag
+
+build/gds/%.gds build/lef/%.lef: build/mag/%.mag
+	$(PYTHON) -m rekeep.layout.magic $< --gds build/gds --lef build/lef
+
+verilog: $(VLOG)
+
+.SECONDEXPANSION:
+build/verilog/%.v: cells/$$*/$$*.v
+	@mkdir -p build/verilog
+	cp $< $@
+
+report: cells verilog
+	$(PYTHON) -m rekeep.report $(CELLS)
+
+test:
+	$(PYTHON) -m pytest -q
+
+views: cells verilog
+	cp $(LEF) lef/
+	cp $(VLOG) verilog/
+
+clean:
+	rm -rf build/mag build/gds build/lef build/verilog

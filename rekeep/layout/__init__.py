@@ -1,0 +1,1 @@
+"""Layout generator: rules, .mag writer, devices, row template, Magic batch driver."""

@@ -1,0 +1,80 @@
+"""The results table of `make`: one row a built cell.
+
+Size and pins come from the built LEF, devices from the hand-written schematic, and
+Magic's DRC count (a designer's aid) from the .mag; signoff's figures (area, wiring
+capacitance) are added from build/signoff/rekeep/report.json when a signoff run has
+left one, and shown as '-' otherwise.
+
+    python -m rekeep.report CELL ...
+"""
+from __future__ import annotations
+
+import json
+import re
+import sys
+from pathlib import Path
+
+REPORT = Path("build/signoff/rekeep/report.json")
+
+
+class ReportError(RuntimeError):
+    pass
+
+
+def lef_facts(path: Path) -> tuple[float, float, list[str]]:
+    if not path.is_file():
+        raise ReportError(f"no LEF at {path}")
+    text = path.read_text()
+    size = re.search(r"^\s*SIZE\s+([\d.]+)\s+BY\s+([\d.]+)\s*;", text, re.M)
+    if not size:
+        raise ReportError(f"{path}: no SIZE line")
+    pins = re.findall(r"^\s*PIN\s+(\S+)", text, re.M)
+    return float(size.group(1)), float(size.group(2)), pins
+
+
+def devices(path: Path) -> int:
+    if not path.is_file():
+        raise ReportError(f"no schematic at {path}")
+    return sum(1 for line in path.read_text().splitlines()
+               if line[:1].upper() == "X" and "sky130_fd_pr__" in line)
+
+
+def signoff_figures(path: Path = REPORT) -> dict:
+    if not path.is_file():
+        return {}
+    data = json.loads(path.read_text())
+    figures = data.get("figures", {})
+    if not isinstance(figures, dict):
+        raise ReportError(f"{path}: 'figures' is not a table")
+    return figures
+
+
+def table(cells: list[str]) -> str:
+    figs = signoff_figures()
+    rows = [("cell", "sites", "width_um", "area_um2", "devices", "pins",
+             "signoff_area_um2", "wiring_fF")]
+    for cell in cells:
+        w, h, pins = lef_facts(Path("build/lef") / f"{cell}.lef")
+        n = devices(Path("cells") / cell / f"{cell}.spice")
+        rows.append((cell, str(round(w / 0.46)), f"{w:.2f}", f"{w * h:.4f}", str(n),
+                     " ".join(pins), str(figs.get(f"{cell}.area_um2", "-")),
+                     str(figs.get(f"{cell}.wiring_fF", "-"))))
+    widths = [max(len(r[i]) for r in rows) for i in range(len(rows[0]))]
+    return "\n".join("  ".join(c.ljust(widths[i]) for i, c in enumerate(r)) for r in rows)
+
+
+def main(argv=None) -> int:
+    cells = list(argv if argv is not None else sys.argv[1:])
+    if not cells:
+        print("error: name at least one cell", file=sys.stderr)
+        return 1
+    try:
+        print(table(cells))
+    except (ReportError, json.JSONDecodeError) as exc:
+        print(f"error: {exc}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
