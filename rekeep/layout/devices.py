@@ -88,12 +88,19 @@ def mos_stack(mag: Mag, kind: str, x0: float, y0: float, w: float, pattern: str,
             xc = round(x + before, 3)
             nxt = round(xc + R.LICON_W + after, 3)
             mag.rect(diff, x, y0, nxt, y0 + w)
-            licon_column(mag, cont, xc, y0, y0 + w, R.DIFF_ENC_LICON_2)
+            boxes = licon_column(mag, cont, xc, y0, y0 + w, R.DIFF_ENC_LICON_2)
+            # li1 over the column, 0.08 um past the end licons (li.5)
+            lo = boxes[0][1] * 0.005 - R.LI_ENC_LICON_2
+            hi = boxes[-1][3] * 0.005 + R.LI_ENC_LICON_2
+            mag.rect("locali", xc, _snap(lo), xc + R.LICON_W, _snap(hi))
             st.contacts.append(xc)
             x = nxt
             del end
-        elif ch == "-":
-            nxt = round(x + R.POLY_S, 3)
+        elif ch in "-=":
+            # '-': the narrowest series region (poly.2); '=': as wide as a contacted
+            # one, so that its gates line up with a stack of contacted regions
+            gap = R.POLY_S if ch == "-" else R.LICON_S_GATE * 2 + R.LICON_W
+            nxt = round(x + gap, 3)
             mag.rect(diff, x, y0, nxt, y0 + w)
             x = nxt
         elif ch == "g":
@@ -112,6 +119,20 @@ def mos_stack(mag: Mag, kind: str, x0: float, y0: float, w: float, pattern: str,
     return st
 
 
+def mcon(mag: Mag, xc: float, yc: float, vertical: bool = True) -> None:
+    """An mcon on li1 with its met1 pad: 0.03 um round it, 0.06 um along one axis
+    (m1.4, m1.5); li1 is the caller's (ct.4 asks for no more than the mcon)."""
+    h = R.MCON_W / 2
+    mag.rect("viali", xc - h, yc - h, xc + h, yc + h)
+    a = h + R.M1_ENC_MCON
+    # long enough for the least met1 area (m1.6) when the pad stands alone
+    b = max(h + R.M1_ENC_MCON_2, _snap_up(R.M1_AREA / (2 * a) / 2))
+    if vertical:
+        mag.rect("metal1", xc - a, yc - b, xc + a, yc + b)
+    else:
+        mag.rect("metal1", xc - b, yc - a, xc + b, yc + a)
+
+
 def poly_contact(mag: Mag, xc: float, yc: float, horizontal: bool = True) -> None:
     """A polycont with its poly pad (licon.8, licon.8a) and li1 pad (li.5)."""
     h = R.LICON_W / 2
@@ -123,6 +144,11 @@ def poly_contact(mag: Mag, xc: float, yc: float, horizontal: bool = True) -> Non
     else:
         mag.rect("poly", xc - b, yc - a, xc + b, yc + a)
         mag.rect("locali", xc - h, yc - h - R.LI_ENC_LICON_2, xc + h, yc + h + R.LI_ENC_LICON_2)
+
+
+def _snap_up(v: float) -> float:
+    import math
+    return round(math.ceil(v / R.GRID - 1e-9) * R.GRID, 3)
 
 
 def _snap(v: float) -> float:

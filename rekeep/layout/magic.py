@@ -18,8 +18,8 @@ from pathlib import Path
 
 # Magic prints these for a .mag it could not read or a command that failed.
 _ERRORS = re.compile(r"(?i)(^error|: error|unexpected|bad (rect|tile|layer)|"
-                     r"unknown layer|couldn't|could not|not a magic|expected|"
-                     r"invalid|can't|cannot)")
+                     r"unknown layer|unrecognized layer|format error|couldn't|"
+                     r"could not|not a magic|expected|invalid|can't|cannot)")
 _TIMEOUT_S = 300
 
 
@@ -103,6 +103,12 @@ def run(mag: Path, gds_dir: Path | None = None, lef_dir: Path | None = None) -> 
                          [l for l in out.splitlines() if "REKEEP_ERROR" in l]))
     if proc.returncode != 0 or "REKEEP_DONE" not in out:
         raise MagicError(f"{cell}: Magic stopped (exit {proc.returncode}): {out[-400:]}")
+    bbox = re.search(r"^REKEEP_BBOX (-?\d+) (-?\d+) (-?\d+) (-?\d+)$", out, re.M)
+    if not bbox:
+        raise MagicError(f"{cell}: Magic gave no bounding box")
+    x0, y0, x1, y1 = (int(v) for v in bbox.groups())
+    if x1 - x0 <= 1 or y1 - y0 <= 1:
+        raise MagicError(f"{cell}: Magic read an empty cell from {mag}")
     count = re.search(r"^REKEEP_DRC (\d+)$", out, re.M)
     if not count:
         raise MagicError(f"{cell}: no DRC count in Magic's output")

@@ -1,0 +1,43 @@
+# rekeep
+
+`sky130_rk_sc_hd` is a library of power-gating standard cells for SKY130: retention
+flip-flops with a balloon latch on the always-on supply, header switches, always-on
+buffers and clock buffers, an always-on well tap and decap. Cells sit in
+`sky130_fd_sc_hd` rows (site `unithd`, 2.72 um) and abut the kit's own cells; the
+always-on supply KAPWR and the header's switched output VIRTPWR are met2 pins, never
+the shared rails. A 32-bit register bank in a switched domain is the block that
+proves them (planned). The plan is `architecture.md` of the project's shared folder.
+
+## Set up and run (a fresh machine of this kind)
+
+    make          # every cell from source (.mag, GDS, LEF, Verilog) and the results table
+    make test     # the project's tests (pytest)
+
+`.ci/run` does both in a venv made from `pyproject.toml`, then runs the sign-off
+(`signoff run signoff/rekeep.toml`) and prints `signoff/pending` and its own time.
+
+## Tools it needs
+
+- `signoff` (required): the project's sign-off. It judges DRC, abutment, LVS,
+  extraction, LEF, originality, models and the specification rows. Only a last line
+  of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means every failure is on the
+  pending list, `signoff/pending`, which CI prints.
+- Magic (batch, with the kit's `sky130A.magicrc`), netgen, KLayout, ngspice 45,
+  Python 3.11, GNU make; the kit in `$PDK_ROOT/sky130A` (`PDK_ROOT` defaults to
+  `/opt/pdk`). `.ci/run` installs Debian's packages of any that are missing.
+
+## Where things are
+
+| what | source (committed) | built (`build/`, never committed) | committed view |
+|---|---|---|---|
+| layout | `cells/NAME/layout.py` (writes .mag) | `build/mag/NAME.mag`, `build/gds/NAME.gds` | none |
+| schematic | `cells/NAME/NAME.spice`, written apart from the layout | | the source |
+| Verilog model | `cells/NAME/NAME.v` | `build/verilog/NAME.v` | `verilog/NAME.v` |
+| LEF | Magic `lef write` of the .mag | `build/lef/NAME.lef` | `lef/NAME.lef` |
+
+The layout generator is `rekeep/layout/` (rules with their names in the kit's
+design-rule manual, the .mag writer, devices, the row template, the Magic batch
+driver). `make views` copies rebuilt LEF and Verilog over the committed views after a
+change; signoff's `rebuilt` check compares the two. The sign-off configuration is
+`signoff/rekeep.toml`, which includes the locked limits `signoff/rekeep.limits.toml`
+(a copy that is never edited).
