@@ -17,10 +17,14 @@ _DEVICE = {"n": ("ndiff", "ndiffc", "nmos"),
 _TAP = {"n": ("nsubdiff", "nsubdiffcont"), "p": ("psubdiff", "psubdiffcont")}
 
 
-def licon_column(mag: Mag, layer: str, x0: float, y0: float, y1: float, enc: float) -> list:
-    """As many licons (0.17 um, licon.1/.2) as fit in y0..y1 with `enc` left at each end."""
+def licon_column(mag: Mag, layer: str, x0: float, y0: float, y1: float, enc: float,
+                 maxn: int | None = None) -> list:
+    """As many licons (0.17 um, licon.1/.2) as fit in y0..y1 with `enc` left at each
+    end, at most maxn, centred."""
     span = (y1 - y0) - 2 * enc
     n = int((span + R.LICON_S + 1e-9) // (R.LICON_W + R.LICON_S))
+    if maxn is not None:
+        n = min(n, maxn)
     if n < 1:
         raise LayoutError(f"{mag.name}: no room for a licon in {y0}..{y1}")
     used = n * R.LICON_W + (n - 1) * R.LICON_S
@@ -58,64 +62,105 @@ def via1_stack(mag: Mag, xc: float, yc: float, li=None, m1=(0.13, 0.18)) -> None
 
 @dataclass
 class Stack:
-    """Where a drawn MOS stack put its gates and contact columns (x of left edges)."""
-    gates: list = field(default_factory=list)      # (x0, x1) of each gate
-    contacts: list = field(default_factory=list)   # x0 of each licon column
-    y0: float = 0.0
-    y1: float = 0.0
+    """Where a drawn MOS stack put things: gates (x0, x1), and for each source/drain
+    region its contact column's x0 (None where uncontacted) and its li1 span (y0, y1)."""
+    gates: list = field(default_factory=list)
+    contacts: list = field(default_factory=list)
+    li: list = field(default_factory=list)
+    x0: float = 0.0
+    x1: float = 0.0
 
 
-def mos_stack(mag: Mag, kind: str, x0: float, y0: float, w: float, pattern: str,
-              l: float | list = 0.15, poly_down: float = 0.0, poly_up: float = 0.0) -> Stack:
-    """Diffusion from x0, bottom y0, height w; pattern like 'cgcgc' or 'cg-gc'.
+def mos_stack(mag: Mag, kind: str, x0: float, yref: float, pattern: str, w, l=0.15,
+              cwin=None, maxc: int = 3) -> Stack:
+    """One diffusion strip from x0 crossed by gates, in the order of `pattern`.
 
-    'c' is a contacted source/drain, '-' an uncontacted one between series gates,
-    'g' a gate of length l (one value, or one per gate). Gate poly runs poly_down
-    below and poly_up above the diffusion (at least the endcap, poly.8).
+    Pattern letters: 'c' a contacted source/drain, 'C' a contacted one 0.3 um wider
+    (room for a poly pad beside a gate), '-' an uncontacted series region (poly.2),
+    '=' an uncontacted one as wide as 'c' (so gates line up with a contacted stack),
+    's' one as wide as a contacted region between gates of unequal width (which
+    steps), 'g' a gate. w and l are one value or one per gate. nfets ('n') stand on yref
+    (their bottom edge), pfets ('p') hang from it (their top edge). Each region is
+    as tall as the wider of its gates. cwin = (y0, y1) keeps licons inside a window;
+    maxc caps the licons per column. Gate poly ends at the endcap (poly.8); the
+    caller extends it to its contacts.
     """
     diff, cont, dev = _DEVICE[kind]
-    lengths = l if isinstance(l, list) else [l] * pattern.count("g")
-    if w < R.CHANNEL_W:
-        raise LayoutError(f"{mag.name}: channel width {w} under difftap.2")
-    st = Stack(y0=y0, y1=round(y0 + w, 3))
+    ng = pattern.count("g")
+    ws = list(w) if isinstance(w, (list, tuple)) else [w] * ng
+    ls = list(l) if isinstance(l, (list, tuple)) else [l] * ng
+    if len(ws) != ng or len(ls) != ng:
+        raise LayoutError(f"{mag.name}: {ng} gates in {pattern!r}, {len(ws)} widths, {len(ls)} lengths")
+    for wi in ws:
+        if wi < R.CHANNEL_W:
+            raise LayoutError(f"{mag.name}: channel width {wi} under difftap.2")
+    top = kind != "n"
+
+    def span(width):
+        return (round(yref - width, 3), yref) if top else (yref, round(yref + width, 3))
+
+    st = Stack(x0=x0)
     x = x0
     gi = 0
     for i, ch in enumerate(pattern):
-        if ch == "c":
-            end = i in (0, len(pattern) - 1)
+        left_w = ws[gi - 1] if gi > 0 else 0
+        right_w = ws[gi] if gi < ng else 0
+        if ch in "cC":
             before = R.DIFF_ENC_LICON_2 if i == 0 else R.LICON_S_GATE
             after = R.DIFF_ENC_LICON_2 if i == len(pattern) - 1 else R.LICON_S_GATE
-            xc = round(x + before, 3)
-            nxt = round(xc + R.LICON_W + after, 3)
-            mag.rect(diff, x, y0, nxt, y0 + w)
-            boxes = licon_column(mag, cont, xc, y0, y0 + w, R.DIFF_ENC_LICON_2)
-            # li1 over the column, 0.08 um past the end licons (li.5)
-            lo = boxes[0][1] * 0.005 - R.LI_ENC_LICON_2
-            hi = boxes[-1][3] * 0.005 + R.LI_ENC_LICON_2
-            mag.rect("locali", xc, _snap(lo), xc + R.LICON_W, _snap(hi))
+            extra = 0.3 if ch == "C" else 0.0
+            step = left_w and right_w and left_w != right_w
+            if step:
+                # between gates of unequal width the diffusion steps down, the tall part
+                # ending 0.04 um past the licons (licon.5a) and 0.075 um short of the
+                # narrower gate's poly (poly.4)
+                extra = round(R.DIFF_ENC_LICON + R.POLY_S_DIFF - R.LICON_S_GATE, 3)
+            # licons sit next to the left gate, or next to the wider one where they step
+            toward_right = step and right_w > left_w
+            xc = round(x + before + (extra if (i == 0 or toward_right) else 0.0), 3)
+            nxt = round(x + before + R.LICON_W + after + extra, 3)
+            y0, y1 = span(max(left_w, right_w))
+            if step:
+                s0, s1 = span(min(left_w, right_w))
+                mag.rect(diff, x, s0, nxt, s1)
+                if toward_right:
+                    mag.rect(diff, round(xc - R.DIFF_ENC_LICON, 3), y0, nxt, y1)
+                else:
+                    mag.rect(diff, x, y0, round(xc + R.LICON_W + R.DIFF_ENC_LICON, 3), y1)
+            else:
+                mag.rect(diff, x, y0, nxt, y1)
+            lo, hi = y0 + R.DIFF_ENC_LICON_2, y1 - R.DIFF_ENC_LICON_2
+            if cwin:
+                lo, hi = max(lo, cwin[0]), min(hi, cwin[1])
+            boxes = licon_column(mag, cont, xc, lo, hi, 0.0, maxc)
+            ylo = _snap(boxes[0][1] * 0.005 - R.LI_ENC_LICON_2)
+            yhi = _snap(boxes[-1][3] * 0.005 + R.LI_ENC_LICON_2)
+            mag.rect("locali", xc, ylo, xc + R.LICON_W, yhi)
             st.contacts.append(xc)
+            st.li.append((ylo, yhi))
             x = nxt
-            del end
-        elif ch in "-=":
-            # '-': the narrowest series region (poly.2); '=': as wide as a contacted
-            # one, so that its gates line up with a stack of contacted regions
-            gap = R.POLY_S if ch == "-" else R.LICON_S_GATE * 2 + R.LICON_W
+        elif ch in "-=s":
+            gap = {"-": R.POLY_S, "=": R.LICON_S_GATE * 2 + R.LICON_W,
+                   "s": R.LICON_S_GATE + R.LICON_W + R.DIFF_ENC_LICON + R.POLY_S_DIFF}[ch]
             nxt = round(x + gap, 3)
-            mag.rect(diff, x, y0, nxt, y0 + w)
+            y0, y1 = span(max(left_w, right_w))
+            mag.rect(diff, x, y0, nxt, y1)
+            st.contacts.append(None)
+            st.li.append(None)
             x = nxt
         elif ch == "g":
-            gl = lengths[gi]
+            gl, gw = ls[gi], ws[gi]
             gi += 1
             nxt = round(x + gl, 3)
-            mag.rect(dev, x, y0, nxt, y0 + w)
-            down = max(poly_down, R.POLY_EXT_DIFF)
-            up = max(poly_up, R.POLY_EXT_DIFF)
-            mag.rect("poly", x, y0 - down, nxt, y0)
-            mag.rect("poly", x, y0 + w, nxt, y0 + w + up)
+            y0, y1 = span(gw)
+            mag.rect(dev, x, y0, nxt, y1)
+            mag.rect("poly", x, y0 - R.POLY_EXT_DIFF, nxt, y0)
+            mag.rect("poly", x, y1, nxt, y1 + R.POLY_EXT_DIFF)
             st.gates.append((x, nxt))
             x = nxt
         else:
             raise LayoutError(f"{mag.name}: unknown stack element {ch!r}")
+    st.x1 = x
     return st
 
 

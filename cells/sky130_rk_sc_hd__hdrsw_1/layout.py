@@ -1,0 +1,220 @@
+"""sky130_rk_sc_hd__hdrsw_1: x1 (trickle) header switch, KAPWR to VIRTPWR.
+
+Left to right: SLEEPOUT NAND2, the railgood inverter, the rail detector (xkeep and xfb,
+xdetp over xdetn, the bias stack), the driver inverters (SLEEP -> sleep_b -> gate), and
+the 8-finger pfet_01v8_hvt switch over the long-channel bleeder. KAPWR is the met2 pin
+on the first met2 track, VIRTPWR the one on the last; the VPWR rail touches nothing.
+
+met1 tracks: KAPWR bus y 2.07-2.33 um; VIRTPWR bus (and the railgood and SLEEPOUT links
+further left) y 1.62-1.86 um; sleep_b y 1.045-1.275 um; det_ref y 0.385-0.615 um.
+Gate contacts sit in the band between the diffusions (polycont centre y = 1.16 um).
+
+    python cells/sky130_rk_sc_hd__hdrsw_1/layout.py OUTDIR   -> OUTDIR/NAME.mag
+"""
+import sys
+from pathlib import Path
+
+from rekeep.layout import row
+from rekeep.layout.devices import mcon, mos_stack, poly_contact, via1_stack
+
+NAME = "sky130_rk_sc_hd__hdrsw_1"
+PORTS = "SLEEP SLEEPOUT KAPWR VIRTPWR VGND VNB VPB VPWR"
+SITES = 38
+
+YN, YP = 0.235, 2.485          # nfet diffusion bottom, pfet diffusion top
+NWIN, PWIN = (0.335, 0.825), (1.545, 2.385)   # licon windows: li1 0.17 um from rails
+YPAD = 1.16                    # gate contacts between the diffusions
+Y_KAP, Y_VIR, Y_MID, Y_LOW = 2.20, 1.74, 1.16, 0.50   # mcon centres on the met1 tracks
+KAP_BUS, VIR_BUS, MID_BUS, LOW_BUS = (2.07, 2.33), (1.62, 1.86), (1.045, 1.275), (0.385, 0.615)
+NPC_BAND = (0.975, 1.345)      # licon.15: NPC 0.1 um round the contacts at YPAD
+LIC = 0.17                     # licon, mcon and li1 strip width
+
+
+def nstack(mag, x, pattern, w, l=0.15):
+    return mos_stack(mag, "n", x, YN, pattern, w, l, cwin=NWIN, maxc=1)
+
+
+def pstack(mag, x, pattern, w, l=0.15, maxc=2):
+    return mos_stack(mag, "p", x, YP, pattern, w, l, cwin=PWIN, maxc=maxc)
+
+
+def col(st, i):
+    """x centre of contact column i of a stack."""
+    return round(st.contacts[i] + LIC / 2, 3)
+
+
+def li_v(mag, st, i, y0, y1):
+    """li1 strip on contact column i of a stack, stretched over y0..y1."""
+    x = st.contacts[i]
+    mag.rect("locali", x, y0, x + LIC, y1)
+
+
+def gate_poly(mag, st, i, y0, y1):
+    x0, x1 = st.gates[i]
+    mag.rect("poly", x0, y0, x1, y1)
+
+
+def to_rail(mag, st, i):
+    """li1 of a VGND column down into the VGND li1 rail."""
+    li_v(mag, st, i, 0.0, st.li[i][1])
+
+
+def kapwr(mag, st, i):
+    mcon(mag, col(st, i), Y_KAP, vertical=False)
+
+
+def hline(mag, layer, x0, x1, band):
+    mag.rect(layer, x0, band[0], x1, band[1])
+
+
+def build():
+    mag = row.new_cell(NAME, SITES, PORTS)
+    w = mag.width
+    row.body_ports(mag)
+
+    # S1: SLEEPOUT = NAND2(sleep_b, railgood); OUT columns at both ends of the p stack
+    n1 = nstack(mag, 0.60, "cgsgc", 0.65)
+    p1 = pstack(mag, 0.60, "cgcgc", [1.0, 0.42])
+    gate_poly(mag, n1, 0, 0.8, 1.62)          # join the n and p gates through the band
+    gate_poly(mag, n1, 1, 0.8, 2.0)
+    to_rail(mag, n1, 2)
+    kapwr(mag, p1, 1)
+    li_v(mag, n1, 0, n1.li[0][0], p1.li[0][1])   # OUT: n drain up to p drain
+    li_v(mag, p1, 2, 1.655, p1.li[2][1])         # reach the OUT link below the KAPWR bus
+    mcon(mag, col(p1, 0), Y_VIR)
+    mcon(mag, col(p1, 2), Y_VIR)
+    hline(mag, "metal1", col(p1, 0) - 0.145, col(p1, 2) + 0.145, VIR_BUS)
+    # sleep_b gate: contact left of the OUT strip, poly under it
+    poly_contact(mag, 0.325, YPAD)
+    mag.rect("poly", 0.325, 1.085, n1.gates[0][1], 1.235)
+    mcon(mag, 0.325, Y_MID, vertical=False)
+    # railgood gate: contact right of the stack, li1 on to the railgood strip of S2
+    x_rg = round(n1.gates[1][1] + 0.13, 3)
+    poly_contact(mag, x_rg, YPAD)
+    mag.rect("poly", n1.gates[1][0], 1.085, x_rg, 1.235)
+    out_pin = (col(n1, 0) - 0.085, 1.3, col(n1, 0) + 0.085, 1.47)
+
+    # S2: railgood = INV(det); railgood column on the left
+    b = round(max(n1.x1, p1.x1) + 0.27, 3)
+    n2 = nstack(mag, b, "cgc", 0.42)
+    p2 = pstack(mag, b, "cgc", 0.42)
+    gate_poly(mag, n2, 0, 0.6, 2.2)
+    to_rail(mag, n2, 1)
+    kapwr(mag, p2, 1)
+    li_v(mag, n2, 0, n2.li[0][0], p2.li[0][1])
+    mag.rect("locali", x_rg, 1.075, col(n2, 0), 1.245)
+    mcon(mag, col(n2, 0), Y_VIR, vertical=False)   # railgood on to xkeep's gate
+
+    # S3: detector. p: KAPWR | xkeep (railgood, L 2) | det | xdetp (VIRTPWR) | KAPWR
+    c = round(n2.x1 + 0.27, 3)
+    p3 = pstack(mag, c, "cgcgc", 0.42, [2.0, 0.15])
+    kapwr(mag, p3, 0)
+    kapwr(mag, p3, 2)
+    # n: xfb under xkeep: KAPWR | xfb (det) | det_ref
+    n3a = nstack(mag, c, "cgc", 0.65)
+    li_v(mag, n3a, 0, n3a.li[0][0], p3.li[0][1])   # xfb drain to KAPWR
+    # n: det | xdetn (VIRTPWR) | det_ref (wide: VIRTPWR contact) | biasa | = | biasb | VGND
+    n3b = nstack(mag, round(p3.gates[1][0] - 0.285, 3), "cgCg=gc", 0.42, [0.15, 2.0, 2.0])
+    to_rail(mag, n3b, 3)
+    li_v(mag, n3b, 0, n3b.li[0][0], p3.li[1][1])   # det: n drain up to the p drains
+    # det gates (S2's inverter and xfb) by poly through the band, contact at the det strip
+    gate_poly(mag, n3a, 0, 0.8, 1.235)
+    x_detc = round(n3b.contacts[0] - 0.165, 3)
+    mag.rect("poly", n2.gates[0][0], 1.085, x_detc, 1.235)
+    poly_contact(mag, x_detc, YPAD)
+    mag.rect("locali", x_detc, 1.075, col(n3b, 0), 1.245)
+    # xkeep gate (railgood) contact below its diffusion, on the railgood met1 link
+    x_keep = round(n3a.contacts[0] + LIC + 0.17 + 0.165, 3)
+    mag.rect("poly", x_keep - 0.165, 1.8, x_keep + 0.165, 2.0)
+    poly_contact(mag, x_keep, Y_VIR)
+    mcon(mag, x_keep, Y_VIR, vertical=False)
+    hline(mag, "metal1", b, x_keep + 0.185, VIR_BUS)
+    # xdetp/xdetn share one VIRTPWR gate; contact right of it, li1 up to the VIRTPWR bus
+    gate_poly(mag, n3b, 0, 0.6, 2.2)
+    x_det = round(n3b.gates[0][1] + 0.13, 3)
+    poly_contact(mag, x_det, YPAD)
+    mag.rect("locali", x_det - 0.085, YPAD, x_det + 0.085, Y_VIR + 0.085)
+    mcon(mag, x_det, Y_VIR, vertical=False)
+    # det_ref: xfb source to the wide det_ref column, on met1
+    mcon(mag, col(n3a, 1), Y_LOW, vertical=False)
+    mcon(mag, col(n3b, 1), Y_LOW, vertical=False)
+    hline(mag, "metal1", col(n3a, 1) - 0.145, col(n3b, 1) + 0.145, LOW_BUS)
+    # bias stack gates (sleep_b) bridged above the diffusion, contact on the sleep_b track
+    gate_poly(mag, n3b, 1, 0.6, 1.295)
+    gate_poly(mag, n3b, 2, 0.6, 1.295)
+    mag.rect("poly", n3b.gates[1][0], 1.025, n3b.gates[2][1], 1.295)
+    x_bias = round((n3b.gates[1][1] + n3b.gates[2][0]) / 2, 3)
+    poly_contact(mag, x_bias, YPAD)
+    mcon(mag, x_bias, Y_MID, vertical=False)
+
+    # S4: sleep_b = INV(SLEEP); input contact left of the gate
+    d = round(n3b.x1 + 0.27, 3)
+    n4 = nstack(mag, d, "cgc", 0.65)
+    p4 = pstack(mag, d, "cgc", 0.65)
+    gate_poly(mag, n4, 0, 0.8, 1.9)
+    to_rail(mag, n4, 0)
+    kapwr(mag, p4, 0)
+    li_v(mag, n4, 1, n4.li[1][0], p4.li[1][1])
+    x_sleep = round(n4.gates[0][0] - 0.13, 3)
+    poly_contact(mag, x_sleep, YPAD)
+    mcon(mag, col(n4, 1), Y_MID, vertical=False)
+    hline(mag, "metal1", 0.18, col(n4, 1) + 0.145, MID_BUS)      # sleep_b track
+    sleep_pin = (x_sleep - 0.085, 1.075, x_sleep + 0.085, 1.245)
+
+    # S5: gate = INV(sleep_b); input contact left of the gate, fed from S4's output
+    e = round(n4.x1 + 0.27, 3)
+    n5 = nstack(mag, e, "cgc", 0.65)
+    p5 = pstack(mag, e, "cgc", 1.0)
+    gate_poly(mag, n5, 0, 0.8, 1.4)
+    to_rail(mag, n5, 0)
+    kapwr(mag, p5, 0)
+    li_v(mag, n5, 1, n5.li[1][0], p5.li[1][1])
+    x_in2 = round(n5.gates[0][0] - 0.13, 3)
+    poly_contact(mag, x_in2, YPAD)
+    mag.rect("locali", col(n4, 1), 1.075, x_in2, 1.245)
+
+    # S6: switch, 8 fingers, KAPWR on even columns and VIRTPWR on odd; bleeder below
+    f = round(n5.x1 + 0.27, 3)
+    sw = pstack(mag, f, "c" + "gc" * 8, 1.0)
+    for i in range(9):
+        if i % 2 == 0:
+            kapwr(mag, sw, i)
+        else:
+            mcon(mag, col(sw, i), Y_VIR, vertical=False)
+    for i in range(8):
+        gate_poly(mag, sw, i, 1.26, 1.4)
+    x_g = round(n5.x1 + 0.105, 3)               # switch gate contact, fed from S5's output
+    poly_contact(mag, x_g, YPAD)
+    mag.rect("locali", col(n5, 1), 1.075, x_g, 1.245)
+    mag.rect("poly", x_g, 1.26, sw.gates[-1][1], 1.41)
+    bl = nstack(mag, round(sw.contacts[1] - 0.06, 3), "cgc", 0.42, 2.0)
+    to_rail(mag, bl, 1)
+    gate_poly(mag, bl, 0, 0.6, 1.41)
+    li_v(mag, bl, 0, bl.li[0][0], sw.li[1][1])  # bleeder drain up to a VIRTPWR column
+
+    # supplies: KAPWR bus to the first met2 track, VIRTPWR bus to the last
+    hline(mag, "metal1", 0.10, w - 0.10, KAP_BUS)
+    hline(mag, "metal1", x_det - 0.145, w - 0.10, VIR_BUS)
+    xk, xv = row.m2_track(0, w), row.m2_track(-1, w)
+    # the KAPWR via sits inside the pin's 0.55-2.17 um, met1 jogs up to the bus
+    via1_stack(mag, xk, 1.90, m1=(0.13, 0.16))
+    mag.rect("metal1", xk - 0.13, 1.74, xk + 0.13, KAP_BUS[1])
+    via1_stack(mag, xv, Y_VIR, m1=(0.13, 0.16))
+    for x, net in ((xk, "KAPWR"), (xv, "VIRTPWR")):
+        box = (x - 0.13, 0.55, x + 0.13, 2.17)
+        mag.rect("metal2", *box)
+        mag.port(net, "metal2", box, "power", "inout")
+
+    # n+ poly cut (NPC) as the kit's rows draw it: a full-width band between the
+    # diffusions, so it meets the neighbours' band; widened up to xkeep's contact
+    mag.prop("MASKHINTS_NPC", row.bands(w, NPC_BAND) + " " + " ".join(
+        str(round(v / 0.005)) for v in (x_keep - 0.265, NPC_BAND[0], x_keep + 0.265, Y_VIR + 0.185)))
+    mag.port("SLEEP", "locali", sleep_pin, "signal", "input")
+    mag.port("SLEEPOUT", "locali", out_pin, "signal", "output")
+    return mag
+
+
+if __name__ == "__main__":
+    out = Path(sys.argv[1] if len(sys.argv) > 1 else ".")
+    out.mkdir(parents=True, exist_ok=True)
+    build().write(out / f"{NAME}.mag")
