@@ -6,13 +6,12 @@ hdrsw_1 detector: rail-good thresholds on slow VIRTPWR ramps, SLEEP -> SLEEPOUT 
 * 12-13 us asleep; SLEEP falls at 13 us; 14-24 us: VIRTPWR 0 -> VDD, SLEEPOUT falls at the rising
 * threshold (vrail_good_pct). Thresholds are read on the 50 % crossing of SLEEPOUT.
 * Check: sleepout_awake_rail0_v, SLEEPOUT at 13.9 us (awake, rail still 0), must read VDD.
-* Run from the project root: ngspice -b benches/hdrsw_1_detector.sp
-* Corner: tt, 1.80 V, 25 C as written. For ss, 1.60 V, 100 C (the one change, three lines):
-*   sed -e 's/^\.lib \(.*\) tt$/.lib \1 ss/' -e 's/^\.temp 25$/.temp 100/' -e 's/^\.param vdd=1\.8$/.param vdd=1.6/' benches/hdrsw_1_detector.sp > /tmp/hdrsw_design/hdrsw_1_detector_ss.sp
+* Run by signoff at both corners (it sets vdd, the temperature and the models, and puts in the
+* extracted cell): signoff sim signoff/rekeep.toml hdrsw1_detector; add --schematic for the hand-written
+* netlist. Standalone at tt: ngspice -b benches/hdrsw_1_detector.sp from the project root (the .lib and .include below).
 
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include cells/sky130_rk_sc_hd__hdrsw_1/sky130_rk_sc_hd__hdrsw_1.spice
-.temp 25
 .param vdd=1.8
 .csparam vdd={vdd}
 
@@ -45,6 +44,8 @@ let vrail_bad_v = v_bad
 print vrail_good_pct vrail_good_v
 print vrail_bad_pct vrail_bad_v
 let sleepout_awake_rail0_v = v_so_rail0
+let sleepout_awake_rail0_pct = v_so_rail0/vdd*100
 print sleepout_awake_rail0_v
+print sleepout_awake_rail0_pct
 .endc
 .end

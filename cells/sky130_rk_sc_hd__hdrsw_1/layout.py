@@ -174,7 +174,10 @@ def build():
     mag.rect("locali", col(n4, 1), 1.075, x_in2, 1.245)
 
     # S6: switch, 8 fingers, KAPWR on even columns and VIRTPWR on odd; bleeder below
-    f = round(n5.x1 + 0.27, 3)
+    # the switch gate contact stands 0.17 um clear of S5's output strip, joined to it
+    # by one li1 bridge; the switch starts 0.075 um past the contact's poly
+    x_g = round(n5.x1 + 0.275, 3)
+    f = round(x_g + 0.165 + 0.075, 3)
     sw = pstack(mag, f, "c" + "gc" * 8, 1.0)
     for i in range(9):
         if i % 2 == 0:
@@ -183,7 +186,6 @@ def build():
             mcon(mag, col(sw, i), Y_VIR, vertical=False)
     for i in range(8):
         gate_poly(mag, sw, i, 1.26, 1.4)
-    x_g = round(n5.x1 + 0.105, 3)               # switch gate contact, fed from S5's output
     poly_contact(mag, x_g, YPAD)
     mag.rect("locali", col(n5, 1), 1.075, x_g, 1.245)
     mag.rect("poly", x_g, 1.26, sw.gates[-1][1], 1.41)

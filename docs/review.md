@@ -1,0 +1,24 @@
+# Design review: where each finding is covered
+
+One row per finding of the project's design review of the plan (IDs as there). "Run"
+means an item of `signoff run signoff/rekeep.toml`; "step" is a step of the plan's
+order of work (architecture section 11) that builds what the finding asks for and has
+not been built yet. Rows whose cover is a step stand in `signoff/pending` as the
+items they gate.
+
+| ID | finding (short) | covered by |
+|---|---|---|
+| O1 | kit taps tie the KAPWR well to the switched rail | In part. `aotap_1` ties the n-well to KAPWR only: spec rows `tap_kapwr_isolated` and `tap_vpwr_isolated` (bench `benches/tap.sp` on the extracted tap) and the planted fault `tests/faults/tap_well_on_vpwr.patch`, which must fail `spec:tap_kapwr_isolated`. The flow that places only `aotap_1`, and the check that no kit tap sits in the domain: step 3. |
+| O2 | CTS adds switched clock buffers under the AO tree | Step 3 (own OpenROAD steps, no CTS; the AO-net check). |
+| O3 | flow adds instances, so the slice's LVS fails | Step 3 (netlist frozen after synthesis; the frozen-netlist check). |
+| O4 | budgets fit only 8 cores | `.ci/run` prints its wall and CPU time on every run. The 2-core measurement under `taskset -c 0,1` is taken at each review. |
+| O5 | retention flops fail signoff's logic check | Step 2 (`statetable` in Liberty and Verilog, the protocol as `legal`). |
+| O6 | rebuilt Liberty not paired by name | Built views carry the committed names: `[[rebuilt]]` pairs `lef/NAME.lef` with `build/lef/NAME.lef` and `verilog/NAME.v` with `build/verilog/NAME.v` (run: `rebuilt`). Liberty: step 2, as `build/lib/sky130_rk_sc_hd__CORNER.lib`. |
+| L1 | the sleep bench cannot tell retention from leftover charge | In part. `hdrsw_1` has the bleeder: spec row `hdrsw1_collapsed` (bench `benches/hdrsw_1_bleeder.sp`, extracted cell, both corners) holds the rail under 10 % against an assumed 50 nA into it. The two-phase sleep bench and its control run: step 4. |
+| L2 | switched buffers on always-on nets | Step 3 (no resizer or port buffering; the AO-net check). |
+| L3 | nothing tests the header under load | In part. Spec row `hdrsw1_ron` bounds the x1 switch's resistance on the extracted cell. The `loaded` row, the block's width per bit in the slice and the 100 ps sizing window: steps 4 and 5. |
+| L4 | the switch chain does not bound in-rush | In part. `hdrsw_1`'s SLEEPOUT falls only when its switch is driven on and a rail detector on KAPWR has seen VIRTPWR near full rail: spec rows `hdrsw1_rail_good` (threshold at least 85 % of the supply) and `hdrsw1_sleepout_held` (bench `benches/hdrsw_1_detector.sp`). KAPWR through a stated source impedance, in-rush and droop: step 4. |
+| B1 | characterisation would cost about 210 CPU-minutes | Step 2 (one process a table, bisection in the deck's `.control` loop). |
+| B2 | the budget table assumes 8 cores | As O4. |
+| B3 | each planted fault repeats the slow chain | The fault `tap_well_on_vpwr` rebuilds only the cells' layouts (`make cells`, Magic only). The two faults of architecture section 8: step 4. |
+| B4 | the clock-pin target has no margin | Step 2 (the clock-pin bench on the first extracted flop). |
