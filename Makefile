@@ -14,6 +14,7 @@ LEF := $(CELLS:%=build/lef/%.lef)
 VLOG := $(CELLS:%=build/verilog/%.v)
 
 .PHONY: all cells verilog report test views clean
+.SECONDARY: $(MAG)
 all: cells verilog report
 
 cells: $(GDS) $(LEF)

@@ -6,7 +6,8 @@ the 8-finger pfet_01v8_hvt switch over the long-channel bleeder. KAPWR is the me
 on the first met2 track, VIRTPWR the one on the last; the VPWR rail touches nothing.
 
 met1 tracks: KAPWR bus y 2.07-2.33 um; VIRTPWR bus (and the railgood and SLEEPOUT links
-further left) y 1.62-1.86 um; sleep_b y 1.045-1.275 um; det_ref y 0.385-0.615 um.
+further left) y 1.62-1.86 um; sleep_b y 1.045-1.275 um; det_ref, and sleep_b's first
+stretch from its driver, y 0.385-0.615 um. Met1 over the SLEEP pin is left free.
 Gate contacts sit in the band between the diffusions (polycont centre y = 1.16 um).
 
     python cells/sky130_rk_sc_hd__hdrsw_1/layout.py OUTDIR   -> OUTDIR/NAME.mag
@@ -157,8 +158,13 @@ def build():
     li_v(mag, n4, 1, n4.li[1][0], p4.li[1][1])
     x_sleep = round(n4.gates[0][0] - 0.13, 3)
     poly_contact(mag, x_sleep, YPAD)
-    mcon(mag, col(n4, 1), Y_MID, vertical=False)
-    hline(mag, "metal1", 0.18, col(n4, 1) + 0.145, MID_BUS)      # sleep_b track
+    # sleep_b leaves on the low track and climbs to its own track over the bias stack,
+    # so met1 over the SLEEP pin stays free for the router
+    x_j = round(n3b.x1 - 0.5, 3)
+    mcon(mag, col(n4, 1), Y_LOW, vertical=False)
+    hline(mag, "metal1", x_j, col(n4, 1) + 0.145, LOW_BUS)
+    mag.rect("metal1", x_j, LOW_BUS[0], x_j + 0.23, MID_BUS[1])
+    hline(mag, "metal1", 0.18, x_j + 0.23, MID_BUS)               # sleep_b track
     sleep_pin = (x_sleep - 0.085, 1.075, x_sleep + 0.085, 1.245)
 
     # S5: gate = INV(sleep_b); input contact left of the gate, fed from S4's output
