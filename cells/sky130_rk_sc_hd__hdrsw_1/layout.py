@@ -20,13 +20,15 @@ from rekeep.layout.devices import mcon, mos_stack, poly_contact, via1_stack
 
 NAME = "sky130_rk_sc_hd__hdrsw_1"
 PORTS = "SLEEP SLEEPOUT KAPWR VIRTPWR VGND VNB VPB VPWR"
-SITES = 38
+SITES = 34
 
 YN, YP = 0.235, 2.485          # nfet diffusion bottom, pfet diffusion top
 NWIN, PWIN = (0.335, 0.825), (1.545, 2.385)   # licon windows: li1 0.17 um from rails
 YPAD = 1.16                    # gate contacts between the diffusions
 Y_KAP, Y_VIR, Y_MID, Y_LOW = 2.20, 1.74, 1.16, 0.50   # mcon centres on the met1 tracks
 KAP_BUS, VIR_BUS, MID_BUS, LOW_BUS = (2.07, 2.33), (1.62, 1.86), (1.045, 1.275), (0.385, 0.615)
+BIAS_BRIDGE = (0.73, 0.88)     # poly joining the bias gates, 0.075 um over their diffusion
+STRAP = (1.26, 1.41)           # switch gate strap, 0.075 um under the switch's diffusion
 NPC_BAND = (0.975, 1.345)      # licon.15: NPC 0.1 um round the contacts at YPAD
 LIC = 0.17                     # licon, mcon and li1 strip width
 
@@ -35,8 +37,8 @@ def nstack(mag, x, pattern, w, l=0.15):
     return mos_stack(mag, "n", x, YN, pattern, w, l, cwin=NWIN, maxc=1)
 
 
-def pstack(mag, x, pattern, w, l=0.15, maxc=2):
-    return mos_stack(mag, "p", x, YP, pattern, w, l, cwin=PWIN, maxc=maxc)
+def pstack(mag, x, pattern, w, l=0.15, maxc=2, yref=YP):
+    return mos_stack(mag, "p", x, yref, pattern, w, l, cwin=PWIN, maxc=maxc)
 
 
 def col(st, i):
@@ -114,8 +116,10 @@ def build():
     # n: xfb under xkeep: KAPWR | xfb (det) | det_ref
     n3a = nstack(mag, c, "cgc", 0.65)
     li_v(mag, n3a, 0, n3a.li[0][0], p3.li[0][1])   # xfb drain to KAPWR
-    # n: det | xdetn (VIRTPWR) | det_ref (wide: VIRTPWR contact) | biasa | = | biasb | VGND
-    n3b = nstack(mag, round(p3.gates[1][0] - 0.285, 3), "cgCg=gc", 0.42, [0.15, 2.0, 2.0])
+    # n: det | xdetn (VIRTPWR) | det_ref (wide: VIRTPWR contact) | biasa | = | biasb |
+    #    VGND | bleeder (gate, L 2) | VIRTPWR
+    n3b = nstack(mag, round(p3.gates[1][0] - 0.285, 3), "cgCg=gcgc", 0.42,
+                 [0.15, 2.0, 2.0, 2.0])
     to_rail(mag, n3b, 3)
     li_v(mag, n3b, 0, n3b.li[0][0], p3.li[1][1])   # det: n drain up to the p drains
     # det gates (S2's inverter and xfb) by poly through the band, contact at the det strip
@@ -140,50 +144,24 @@ def build():
     mcon(mag, col(n3a, 1), Y_LOW, vertical=False)
     mcon(mag, col(n3b, 1), Y_LOW, vertical=False)
     hline(mag, "metal1", col(n3a, 1) - 0.145, col(n3b, 1) + 0.145, LOW_BUS)
-    # bias stack gates (sleep_b) bridged above the diffusion, contact on the sleep_b track
-    gate_poly(mag, n3b, 1, 0.6, 1.295)
-    gate_poly(mag, n3b, 2, 0.6, 1.295)
-    mag.rect("poly", n3b.gates[1][0], 1.025, n3b.gates[2][1], 1.295)
-    x_bias = round((n3b.gates[1][1] + n3b.gates[2][0]) / 2, 3)
+    # bias stack gates (sleep_b) bridged low, just over the diffusion, so the switch's
+    # gate strap can pass above them; their contact, on the sleep_b track, sits at the
+    # left end of biasa, 0.21 um clear of the VIRTPWR contact's poly (poly.2)
+    gate_poly(mag, n3b, 1, 0.6, BIAS_BRIDGE[1])
+    gate_poly(mag, n3b, 2, 0.6, BIAS_BRIDGE[1])
+    mag.rect("poly", n3b.gates[1][0], BIAS_BRIDGE[0], n3b.gates[2][1], BIAS_BRIDGE[1])
+    x_bias = round(x_det + 0.33 + 0.21, 3)
+    mag.rect("poly", x_bias - 0.165, BIAS_BRIDGE[0], x_bias + 0.165, YPAD)
     poly_contact(mag, x_bias, YPAD)
     mcon(mag, x_bias, Y_MID, vertical=False)
+    # bleeder: drain li1 up to the VIRTPWR bus, gate up to the switch's gate strap
+    li_v(mag, n3b, 4, n3b.li[4][0], Y_VIR + 0.085)
+    mcon(mag, col(n3b, 4), Y_VIR, vertical=False)
+    gate_poly(mag, n3b, 3, 0.6, STRAP[1])
 
-    # S4: sleep_b = INV(SLEEP); input contact left of the gate
-    d = round(n3b.x1 + 0.27, 3)
-    n4 = nstack(mag, d, "cgc", 0.65)
-    p4 = pstack(mag, d, "cgc", 0.65)
-    gate_poly(mag, n4, 0, 0.8, 1.9)
-    to_rail(mag, n4, 0)
-    kapwr(mag, p4, 0)
-    li_v(mag, n4, 1, n4.li[1][0], p4.li[1][1])
-    x_sleep = round(n4.gates[0][0] - 0.13, 3)
-    poly_contact(mag, x_sleep, YPAD)
-    # sleep_b leaves on the low track and climbs to its own track over the bias stack,
-    # so met1 over the SLEEP pin stays free for the router
-    x_j = round(n3b.x1 - 0.5, 3)
-    mcon(mag, col(n4, 1), Y_LOW, vertical=False)
-    hline(mag, "metal1", x_j, col(n4, 1) + 0.145, LOW_BUS)
-    mag.rect("metal1", x_j, LOW_BUS[0], x_j + 0.23, MID_BUS[1])
-    hline(mag, "metal1", 0.18, x_j + 0.23, MID_BUS)               # sleep_b track
-    sleep_pin = (x_sleep - 0.085, 1.075, x_sleep + 0.085, 1.245)
-
-    # S5: gate = INV(sleep_b); input contact left of the gate, fed from S4's output
-    e = round(n4.x1 + 0.27, 3)
-    n5 = nstack(mag, e, "cgc", 0.65)
-    p5 = pstack(mag, e, "cgc", 1.0)
-    gate_poly(mag, n5, 0, 0.8, 1.4)
-    to_rail(mag, n5, 0)
-    kapwr(mag, p5, 0)
-    li_v(mag, n5, 1, n5.li[1][0], p5.li[1][1])
-    x_in2 = round(n5.gates[0][0] - 0.13, 3)
-    poly_contact(mag, x_in2, YPAD)
-    mag.rect("locali", col(n4, 1), 1.075, x_in2, 1.245)
-
-    # S6: switch, 8 fingers, KAPWR on even columns and VIRTPWR on odd; bleeder below
-    # the switch gate contact stands 0.17 um clear of S5's output strip, joined to it
-    # by one li1 bridge; the switch starts 0.075 um past the contact's poly
-    x_g = round(n5.x1 + 0.275, 3)
-    f = round(x_g + 0.165 + 0.075, 3)
+    # S4: the switch, over the bias stack: 8 fingers, KAPWR on even columns and VIRTPWR
+    # on odd; its gate strap starts 0.21 um past the bias contact's poly (poly.2)
+    f = round(max(p3.x1 + 0.27, x_bias + 0.165 + 0.21 - 0.285), 3)
     sw = pstack(mag, f, "c" + "gc" * 8, 1.0)
     for i in range(9):
         if i % 2 == 0:
@@ -191,14 +169,40 @@ def build():
         else:
             mcon(mag, col(sw, i), Y_VIR, vertical=False)
     for i in range(8):
-        gate_poly(mag, sw, i, 1.26, 1.4)
+        gate_poly(mag, sw, i, STRAP[0], STRAP[1] + 0.05)
+
+    # S5: gate = INV(sleep_b), output column on its left; the switch gate contact stands
+    # 0.17 um left of that column, joined to it by one li1 bridge, and the strap runs
+    # from it over the bleeder to the switch
+    e = round(n3b.x1 + 0.55, 3)
+    n5 = nstack(mag, e, "cgc", 0.65)
+    p5 = pstack(mag, e, "cgc", 1.0)
+    gate_poly(mag, n5, 0, 0.8, 1.4)
+    to_rail(mag, n5, 1)
+    kapwr(mag, p5, 1)
+    li_v(mag, n5, 0, n5.li[0][0], p5.li[0][1])
+    x_g = round(e - 0.275, 3)
     poly_contact(mag, x_g, YPAD)
-    mag.rect("locali", col(n5, 1), 1.075, x_g, 1.245)
-    mag.rect("poly", x_g, 1.26, sw.gates[-1][1], 1.41)
-    bl = nstack(mag, round(sw.contacts[1] - 0.06, 3), "cgc", 0.42, 2.0)
-    to_rail(mag, bl, 1)
-    gate_poly(mag, bl, 0, 0.6, 1.41)
-    li_v(mag, bl, 0, bl.li[0][0], sw.li[1][1])  # bleeder drain up to a VIRTPWR column
+    mag.rect("locali", x_g, 1.075, col(n5, 0), 1.245)
+    mag.rect("poly", sw.gates[0][0], STRAP[0], round(e - 0.075, 3), STRAP[1])
+    x_in2 = round(n5.gates[0][1] + 0.13, 3)
+    poly_contact(mag, x_in2, YPAD)
+
+    # S6: sleep_b = INV(SLEEP), output column on its left facing S5's input; sleep_b
+    # goes left on its own met1 track; the SLEEP contact is on the right, under free met1
+    d = round(n5.x1 + 0.27, 3)
+    n4 = nstack(mag, d, "cgc", 0.65)
+    p4 = pstack(mag, d, "cgc", 0.65)
+    gate_poly(mag, n4, 0, 0.8, 1.9)
+    to_rail(mag, n4, 1)
+    kapwr(mag, p4, 1)
+    li_v(mag, n4, 0, n4.li[0][0], p4.li[0][1])
+    mag.rect("locali", x_in2, 1.075, col(n4, 0), 1.245)
+    mcon(mag, col(n4, 0), Y_MID, vertical=False)
+    hline(mag, "metal1", 0.18, col(n4, 0) + 0.145, MID_BUS)       # sleep_b track
+    x_sleep = round(n4.gates[0][1] + 0.13, 3)
+    poly_contact(mag, x_sleep, YPAD)
+    sleep_pin = (x_sleep - 0.085, 1.075, x_sleep + 0.085, 1.245)
 
     # supplies: KAPWR bus to the first met2 track, VIRTPWR bus to the last
     hline(mag, "metal1", 0.10, w - 0.10, KAP_BUS)
