@@ -47,9 +47,6 @@ def test_stack_region_widths(pattern, l, gates, x1):
     assert (st.x0, st.x1) == approx((0.0, x1))
 
 
-@pytest.mark.xfail(strict=True, reason="miss: mos_stack overwrites the 0.3 um of 'C' with the "
-                   "step's 0.06 um where the gates' widths differ, so a stepped 'C' is no wider "
-                   "than a stepped 'c'")
 def test_stepped_C_is_wider_than_stepped_c():
     """'C' is 0.3 um wider than 'c', also between gates of unequal width."""
     c = mos_stack(fresh(), "p", 0.0, 2.485, "cgcgc", [1.0, 0.42])
@@ -180,10 +177,10 @@ def test_poly_contact_enclosures(horizontal):
     assert (pc[2] - pc[0], pc[3] - pc[1]) == um(0.17, 0.17)
     l, b, r, t = enclosure(po, pc)
     assert min(l, b, r, t) >= rules.POLY_ENC_LICON                  # licon.8
-    assert min(l, r) >= rules.POLY_ENC_LICON_2 or min(b, t) >= rules.POLY_ENC_LICON_2  # licon.8a
+    assert min((l, r) if horizontal else (b, t)) >= rules.POLY_ENC_LICON_2   # licon.8a
     l, b, r, t = enclosure(li, pc)
     assert min(l, b, r, t) >= 0
-    assert min(l, r) >= rules.LI_ENC_LICON_2 or min(b, t) >= rules.LI_ENC_LICON_2      # li.5
+    assert min((l, r) if horizontal else (b, t)) >= rules.LI_ENC_LICON_2     # li.5
 
 
 # 8. an inverter in three sites through Magic

@@ -66,6 +66,18 @@ def kapwr(mag, st, i):
     mcon(mag, col(st, i), Y_KAP, vertical=False)
 
 
+def inverter(mag, x, wn, wp):
+    """An inverter at x: n and p 'cgc' stacks, gates joined through the band, the
+    output on the left column (n drain up to p drain), VGND and KAPWR on the right."""
+    n = nstack(mag, x, "cgc", wn)
+    p = pstack(mag, x, "cgc", wp)
+    gate_poly(mag, n, 0, YN + wn - 0.05, YP - wp + 0.05)
+    to_rail(mag, n, 1)
+    kapwr(mag, p, 1)
+    li_v(mag, n, 0, n.li[0][0], p.li[0][1])
+    return n, p
+
+
 def hline(mag, layer, x0, x1, band):
     mag.rect(layer, x0, band[0], x1, band[1])
 
@@ -99,12 +111,7 @@ def build():
 
     # S2: railgood = INV(det); railgood column on the left
     b = round(max(n1.x1, p1.x1) + 0.27, 3)
-    n2 = nstack(mag, b, "cgc", 0.42)
-    p2 = pstack(mag, b, "cgc", 0.42)
-    gate_poly(mag, n2, 0, 0.6, 2.2)
-    to_rail(mag, n2, 1)
-    kapwr(mag, p2, 1)
-    li_v(mag, n2, 0, n2.li[0][0], p2.li[0][1])
+    n2, p2 = inverter(mag, b, 0.42, 0.42)
     mag.rect("locali", x_rg, 1.075, col(n2, 0), 1.245)
     mcon(mag, col(n2, 0), Y_VIR, vertical=False)   # railgood on to xkeep's gate
 
@@ -175,12 +182,7 @@ def build():
     # 0.17 um left of that column, joined to it by one li1 bridge, and the strap runs
     # from it over the bleeder to the switch
     e = round(n3b.x1 + 0.55, 3)
-    n5 = nstack(mag, e, "cgc", 0.65)
-    p5 = pstack(mag, e, "cgc", 1.0)
-    gate_poly(mag, n5, 0, 0.8, 1.4)
-    to_rail(mag, n5, 1)
-    kapwr(mag, p5, 1)
-    li_v(mag, n5, 0, n5.li[0][0], p5.li[0][1])
+    n5, p5 = inverter(mag, e, 0.65, 1.0)
     x_g = round(e - 0.275, 3)
     poly_contact(mag, x_g, YPAD)
     mag.rect("locali", x_g, 1.075, col(n5, 0), 1.245)
@@ -191,12 +193,7 @@ def build():
     # S6: sleep_b = INV(SLEEP), output column on its left facing S5's input; sleep_b
     # goes left on its own met1 track; the SLEEP contact is on the right, under free met1
     d = round(n5.x1 + 0.27, 3)
-    n4 = nstack(mag, d, "cgc", 0.65)
-    p4 = pstack(mag, d, "cgc", 0.65)
-    gate_poly(mag, n4, 0, 0.8, 1.9)
-    to_rail(mag, n4, 1)
-    kapwr(mag, p4, 1)
-    li_v(mag, n4, 0, n4.li[0][0], p4.li[0][1])
+    n4, p4 = inverter(mag, d, 0.65, 0.65)
     mag.rect("locali", x_in2, 1.075, col(n4, 0), 1.245)
     mcon(mag, col(n4, 0), Y_MID, vertical=False)
     hline(mag, "metal1", 0.18, col(n4, 0) + 0.145, MID_BUS)       # sleep_b track

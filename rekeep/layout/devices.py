@@ -114,7 +114,7 @@ def mos_stack(mag: Mag, kind: str, x0: float, yref: float, pattern: str, w, l=0.
                 # between gates of unequal width the diffusion steps down, the tall part
                 # ending 0.04 um past the licons (licon.5a) and 0.075 um short of the
                 # narrower gate's poly (poly.4)
-                extra = round(R.DIFF_ENC_LICON + R.POLY_S_DIFF - R.LICON_S_GATE, 3)
+                extra = round(extra + R.DIFF_ENC_LICON + R.POLY_S_DIFF - R.LICON_S_GATE, 3)
             # licons sit next to the left gate, or next to the wider one where they step
             toward_right = step and right_w > left_w
             xc = round(x + before + (extra if (i == 0 or toward_right) else 0.0), 3)
