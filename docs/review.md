@@ -11,7 +11,7 @@ items they gate.
 | O1 | kit taps tie the KAPWR well to the switched rail | In part. `aotap_1` ties the n-well to KAPWR only: spec rows `tap_kapwr_isolated` and `tap_vpwr_isolated` (bench `benches/tap.sp` on the extracted tap) and the planted fault `tests/faults/tap_well_on_vpwr.patch`, which must fail `spec:tap_kapwr_isolated`. The flow that places only `aotap_1`, and the check that no kit tap sits in the domain: step 3. |
 | O2 | CTS adds switched clock buffers under the AO tree | Step 3 (own OpenROAD steps, no CTS; the AO-net check). |
 | O3 | flow adds instances, so the slice's LVS fails | Step 3 (netlist frozen after synthesis; the frozen-netlist check). |
-| O4 | budgets fit only 8 cores | `.ci/run` prints its wall and CPU time on every run. The 2-core measurement under `taskset -c 0,1` is taken at each review. |
+| O4 | budgets fit only 8 cores | `.ci/run` prints its wall and CPU time on every run. Measured on 2026-12-19 on a clean clone with an empty HOME: 45 s wall and 88 s CPU on 8 cores; under `taskset -c 0,1`, 63 s wall and 89 s CPU. The 2-core measurement is taken again at each review. |
 | O5 | retention flops fail signoff's logic check | Step 2 (`statetable` in Liberty and Verilog, the protocol as `legal`). |
 | O6 | rebuilt Liberty not paired by name | Built views carry the committed names: `[[rebuilt]]` pairs `lef/NAME.lef` with `build/lef/NAME.lef` and `verilog/NAME.v` with `build/verilog/NAME.v` (run: `rebuilt`). Liberty: step 2, as `build/lib/sky130_rk_sc_hd__CORNER.lib`. |
 | L1 | the sleep bench cannot tell retention from leftover charge | In part. `hdrsw_1` has the bleeder: spec row `hdrsw1_collapsed` (bench `benches/hdrsw_1_bleeder.sp`, extracted cell, both corners) holds the rail under 10 % against an assumed 50 nA into it. The two-phase sleep bench and its control run: step 4. |
