@@ -12,6 +12,7 @@ from rekeep.layout import row, rules
 from rekeep.layout.devices import licon_column, mcon, mos_stack, poly_contact, tap_column
 from rekeep.layout.mag import LayoutError, Mag, to_units
 from rekeep.layout.magic import run
+from conftest import magic_rc
 
 U = 0.005                      # um per Mag unit (magscale 1 2)
 
@@ -216,14 +217,6 @@ def inverter(name):
     return mag
 
 
-def magic_rc() -> Path:
-    """Magic's start-up file for sky130A; a missing tool or kit fails the test."""
-    if shutil.which("magic") is None:
-        pytest.fail("magic is not installed: the round trip cannot run")
-    rc = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "sky130A/libs.tech/magic/sky130A.magicrc"
-    if not rc.is_file():
-        pytest.fail(f"no sky130A magicrc at {rc} (PDK_ROOT)")
-    return rc
 
 
 def test_inverter_drc_through_magic(tmp_path):

@@ -9,16 +9,9 @@ import pytest
 
 from rekeep.layout import row
 from rekeep.layout.mag import LayoutError, Mag
+from conftest import magic_rc
 
 
-def magic_rc() -> Path:
-    """Magic's start-up file for sky130A; a missing tool or kit fails the test."""
-    if shutil.which("magic") is None:
-        pytest.fail("magic is not installed: the round trip cannot run")
-    rc = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "sky130A/libs.tech/magic/sky130A.magicrc"
-    if not rc.is_file():
-        pytest.fail(f"no sky130A magicrc at {rc} (PDK_ROOT)")
-    return rc
 
 
 def small_cell(name="rt_cell"):

@@ -8,18 +8,12 @@ from pathlib import Path
 import pytest
 
 from rekeep.layout.magic import MagicError, run
+from conftest import magic_rc
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases"
 
 
-def need_magic():
-    """A missing tool or kit fails the test; it is never a pass or a skip."""
-    if shutil.which("magic") is None:
-        pytest.fail("magic is not installed")
-    rc = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "sky130A/libs.tech/magic/sky130A.magicrc"
-    if not rc.is_file():
-        pytest.fail(f"no sky130A magicrc at {rc} (PDK_ROOT)")
 
 
 def failure(mag: Path) -> str:
@@ -51,19 +45,19 @@ def test_wrong_kit(tmp_path):
 
 
 def test_garbled_body(tmp_path):
-    need_magic()
+    magic_rc()
     msg = failure(case("garbled_body.mag", tmp_path))
     assert "garbled_body" in msg and re.search(r"(?i)format error|three", msg), msg
 
 
 def test_unknown_layer(tmp_path):
-    need_magic()
+    magic_rc()
     msg = failure(case("unknown_layer.mag", tmp_path))
     assert "unknown_layer" in msg and "nolayer" in msg, msg
 
 
 def test_good_cell_aotap_1(tmp_path):
-    need_magic()
+    magic_rc()
     path = ROOT / "cells/sky130_rk_sc_hd__aotap_1/layout.py"
     spec = importlib.util.spec_from_file_location("aotap_1_layout", path)
     layout = importlib.util.module_from_spec(spec)
