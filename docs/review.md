@@ -8,7 +8,7 @@ items they gate.
 
 | ID | finding (short) | covered by |
 |---|---|---|
-| O1 | kit taps tie the KAPWR well to the switched rail | In part. `aotap_1` ties the n-well to KAPWR only: spec rows `tap_kapwr_isolated` and `tap_vpwr_isolated` (bench `benches/tap.sp` on the extracted tap) and the planted fault `tests/faults/tap_well_on_vpwr.patch`, which must fail `spec:tap_kapwr_isolated`. The flow that places only `aotap_1`, and the check that no kit tap sits in the domain: step 3. |
+| O1 | kit taps tie the KAPWR well to the switched rail | In part. `aotap_1` ties the n-well to KAPWR only: spec rows `tap_kapwr_isolated` and `tap_vpwr_isolated` (bench `benches/tap.sp` on the extracted tap) and the planted fault `tests/faults/tap_well_on_vpwr.patch` (the tap's li1 run into the VPWR rail), which LVS of aotap_1 catches: extraction finds KAPWR and VPWR shorted, so the bench gets no netlist. The flow that places only `aotap_1`, and the check that no kit tap sits in the domain: step 3. |
 | O2 | CTS adds switched clock buffers under the AO tree | Step 3 (own OpenROAD steps, no CTS; the AO-net check). |
 | O3 | flow adds instances, so the slice's LVS fails | Step 3 (netlist frozen after synthesis; the frozen-netlist check). |
 | O4 | budgets fit only 8 cores | `.ci/run` prints its wall and CPU time on every run. Measured on 2026-12-19 on a clean clone with an empty HOME: 45 s wall and 88 s CPU on 8 cores; under `taskset -c 0,1`, 63 s wall and 89 s CPU. The 2-core measurement is taken again at each review. |
