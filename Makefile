@@ -1,6 +1,6 @@
 # rekeep: build every cell from source, then print the results table.
 #   make          cells (mag, gds, lef), verilog, results table
-#   make test     the project's own tests (pytest)
+#   make test     the project's own tests (pytest, in a venv that it makes)
 #   make views    copy built LEF and Verilog over the committed views (after a change)
 PYTHON ?= python3
 export PYTHONPATH := $(CURDIR)$(if $(PYTHONPATH),:$(PYTHONPATH))
@@ -46,8 +46,15 @@ devices:
 	@for c in tt ss; do echo "$$c:"; grep -E '^(ion_ua_per_um|ron_x_w_ohm_um|ioff_pa_per_um) = ' build/study/pfet_hvt_device_$$c.log \
 	   || { echo "error: no figures in build/study/pfet_hvt_device_$$c.log"; exit 1; }; done
 
-test:
-	$(PYTHON) -m pytest -q
+# The tests run in a venv made from pyproject.toml (pytest), inside build/.
+VENV := build/venv
+$(VENV)/.installed: pyproject.toml
+	python3 -m venv $(VENV)
+	$(VENV)/bin/python -m pip install -q --disable-pip-version-check -e '.[test]'
+	touch $@
+
+test: $(VENV)/.installed
+	$(VENV)/bin/python -m pytest -q
 
 views: cells verilog
 	cp $(LEF) lef/

@@ -16,7 +16,7 @@ proves them (planned). The plan is `architecture.md` of the project's shared fol
 `make devices` runs the pfet_01v8_hvt device bench at tt and ss. The cells' figures and
 the runs that made them are in `docs/cells.md`.
 
-`.ci/run` does both in a venv made from `pyproject.toml`, then runs the sign-off
+`make test` makes a venv from `pyproject.toml` in `build/` for pytest. `.ci/run` runs both, then the sign-off
 (`signoff run signoff/rekeep.toml`) and prints `signoff/pending` and its own time.
 
 ## Tools it needs
