@@ -1,14 +1,15 @@
 """The results table of `make`: one row a built cell.
 
-Size and pins come from the built LEF, devices from the hand-written schematic, and
-Magic's DRC count (a designer's aid) from the .mag; signoff's figures (area, wiring
-capacitance) are added from build/signoff/rekeep/report.json when a signoff run has
-left one, and shown as '-' otherwise.
+Size and pins come from the built LEF and devices from the hand-written schematic.
+signoff's figures (area, wiring capacitance) come from build/signoff/rekeep/report.json,
+and only for a cell whose built GDS is the one that run judged (the report keeps each
+input's SHA-256); otherwise, or with no report, they are shown as '-'.
 
     python -m rekeep.report CELL ...
 """
 from __future__ import annotations
 
+import hashlib
 import json
 import re
 import sys
@@ -39,26 +40,37 @@ def devices(path: Path) -> int:
                if line[:1].upper() == "X" and "sky130_fd_pr__" in line)
 
 
-def signoff_figures(path: Path = REPORT) -> dict:
+def signoff_figures(path: Path = REPORT) -> tuple[dict, dict]:
+    """(figures, inputs) of a signoff report; both empty when there is none."""
     if not path.is_file():
-        return {}
+        return {}, {}
     data = json.loads(path.read_text())
     figures = data.get("figures", {})
+    inputs = data.get("inputs", {})
     if not isinstance(figures, dict):
         raise ReportError(f"{path}: 'figures' is not a table")
-    return figures
+    if not isinstance(inputs, dict):
+        raise ReportError(f"{path}: 'inputs' is not a table")
+    return figures, inputs
+
+
+def judged(cell: str, inputs: dict) -> bool:
+    """True when the signoff run judged the GDS that is built now."""
+    gds = Path("build/gds") / f"{cell}.gds"
+    want = inputs.get(str(gds))
+    return bool(want) and gds.is_file() and hashlib.sha256(gds.read_bytes()).hexdigest() == want
 
 
 def table(cells: list[str]) -> str:
-    figs = signoff_figures()
+    figs, inputs = signoff_figures()
     rows = [("cell", "sites", "width_um", "area_um2", "devices", "pins",
              "signoff_area_um2", "wiring_fF")]
     for cell in cells:
         w, h, pins = lef_facts(Path("build/lef") / f"{cell}.lef")
         n = devices(Path("cells") / cell / f"{cell}.spice")
         rows.append((cell, str(round(w / 0.46)), f"{w:.2f}", f"{w * h:.4f}", str(n),
-                     " ".join(pins), str(figs.get(f"{cell}.area_um2", "-")),
-                     str(figs.get(f"{cell}.wiring_fF", "-"))))
+                     " ".join(pins), *(str(figs.get(f"{cell}.{k}", "-")) if judged(cell, inputs)
+                                       else "-" for k in ("area_um2", "wiring_fF"))))
     widths = [max(len(r[i]) for r in rows) for i in range(len(rows[0]))]
     return "\n".join("  ".join(c.ljust(widths[i]) for i, c in enumerate(r)) for r in rows)
 

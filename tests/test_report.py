@@ -31,12 +31,18 @@ def test_figures_not_a_table_fails():
         report.signoff_figures(CASES / "report_figures_list.json")
 
 
+# the GDS whose SHA-256 tests/cases/report_figures.json records as judged
+GDS = b"report_size gds\n"
+
+
 def layout(tmp_path, lef, figures=None):
     """A build tree in tmp_path holding one cell, report_size, with the given LEF."""
     (tmp_path / "build/lef").mkdir(parents=True)
     (tmp_path / "cells/report_size").mkdir(parents=True)
     shutil.copy(CASES / lef, tmp_path / "build/lef/report_size.lef")
     shutil.copy(CASES / "report_size.spice", tmp_path / "cells/report_size/report_size.spice")
+    (tmp_path / "build/gds").mkdir()
+    (tmp_path / "build/gds/report_size.gds").write_bytes(GDS)
     if figures:
         dest = tmp_path / report.REPORT
         dest.parent.mkdir(parents=True)
@@ -49,6 +55,22 @@ def test_table_row(tmp_path, monkeypatch, capsys):
     assert report.main(["report_size"]) == 0
     row = capsys.readouterr().out.splitlines()[1].split()
     assert row == ["report_size", "2", "0.92", "2.5024", "2", "A", "VGND", "VPWR", "2.5024", "0.41"]
+
+
+def test_stale_figures_not_shown(tmp_path, monkeypatch, capsys):
+    """A GDS built after the signoff run gets no signoff figures."""
+    layout(tmp_path, "report_size.lef", "report_figures.json")
+    (tmp_path / "build/gds/report_size.gds").write_bytes(GDS + b"changed\n")
+    monkeypatch.chdir(tmp_path)
+    assert report.main(["report_size"]) == 0
+    assert capsys.readouterr().out.splitlines()[1].split()[-2:] == ["-", "-"]
+
+
+def test_inputs_not_a_table_fails(tmp_path):
+    bad = tmp_path / "report.json"
+    bad.write_text('{"figures": {}, "inputs": ["build/gds/x.gds"]}')
+    with pytest.raises(ReportError, match="'inputs' is not a table"):
+        report.signoff_figures(bad)
 
 
 @pytest.mark.parametrize("lef,figures,cause", [

@@ -9,7 +9,7 @@ from __future__ import annotations
 from dataclasses import dataclass, field
 
 from . import rules as R
-from .mag import LayoutError, Mag
+from .mag import UNIT_UM, LayoutError, Mag
 
 _DEVICE = {"n": ("ndiff", "ndiffc", "nmos"),
            "p": ("pdiff", "pdiffc", "pmoshvt"),
@@ -133,8 +133,8 @@ def mos_stack(mag: Mag, kind: str, x0: float, yref: float, pattern: str, w, l=0.
             if cwin:
                 lo, hi = max(lo, cwin[0]), min(hi, cwin[1])
             boxes = licon_column(mag, cont, xc, lo, hi, 0.0, maxc)
-            ylo = _snap(boxes[0][1] * 0.005 - R.LI_ENC_LICON_2)
-            yhi = _snap(boxes[-1][3] * 0.005 + R.LI_ENC_LICON_2)
+            ylo = _snap(boxes[0][1] * UNIT_UM - R.LI_ENC_LICON_2)
+            yhi = _snap(boxes[-1][3] * UNIT_UM + R.LI_ENC_LICON_2)
             mag.rect("locali", xc, ylo, xc + R.LICON_W, yhi)
             st.contacts.append(xc)
             st.li.append((ylo, yhi))
