@@ -198,3 +198,90 @@ def _snap_up(v: float) -> float:
 
 def _snap(v: float) -> float:
     return round(round(v / R.GRID) * R.GRID, 3)
+
+
+@dataclass
+class Chain:
+    """Where `chain` put things: gate x spans by name, contact-column x0 by name."""
+    gates: dict = field(default_factory=dict)      # name -> (x0, x1)
+    contacts: dict = field(default_factory=dict)   # name -> licon column x0 (n or p)
+    li: dict = field(default_factory=dict)         # name -> (y0, y1) of the contact's li1
+
+
+def chain(mag: Mag, kind: str, yref: float, items: list, cwin=None, maxc: int = 1) -> Chain:
+    """One diffusion row drawn from a list of placed items, left to right.
+
+    items: ('c', name, x0) a contacted region whose licon column starts at x0;
+           ('g', name, x0, w) a gate of width w (l = 0.15) from x0;
+           ('-',) an uncontacted series region;
+           ('|',) a break: the diffusion ends after the last item and starts again.
+    A contacted region at a strip's end reaches licon.5c past its licons; between gates
+    it spans gate to gate. Regions take the width of the wider neighbouring gate: where
+    two gates differ, the narrow one's diffusion is drawn up to its next licon and the
+    wide one's from 0.04 um before its licons (licon.5a). nfets ('n') stand on yref,
+    pfets hang from it. The caller places x so that licon.11 and poly.4 hold.
+    """
+    diff, cont, dev = _DEVICE[kind]
+    top = kind != "n"
+    out = Chain()
+
+    def span(width):
+        return (round(yref - width, 3), yref) if top else (yref, round(yref + width, 3))
+
+    strips, cur = [], []
+    for it in items:
+        if it[0] == "|":
+            strips.append(cur)
+            cur = []
+        else:
+            cur.append(it)
+    strips.append(cur)
+    for st in strips:
+        if not st:
+            continue
+        gates = [it for it in st if it[0] == "g"]
+        for i, it in enumerate(st):
+            if it[0] == "g":
+                _, name, gx, w = it
+                y0, y1 = span(w)
+                mag.rect(dev, gx, y0, gx + 0.15, y1)
+                mag.rect("poly", gx, y0 - R.POLY_EXT_DIFF, gx + 0.15, y0)
+                mag.rect("poly", gx, y1, gx + 0.15, y1 + R.POLY_EXT_DIFF)
+                out.gates[name] = (gx, round(gx + 0.15, 3))
+                continue
+            left = next((g for g in reversed(st[:i]) if g[0] == "g"), None)
+            right = next((g for g in st[i + 1:] if g[0] == "g"), None)
+            if it[0] == "c":
+                _, name, cx = it
+                lx = round(left[2] + 0.15, 3) if left else round(cx - R.DIFF_ENC_LICON_2, 3)
+                rx = right[2] if right else round(cx + R.LICON_W + R.DIFF_ENC_LICON_2, 3)
+                lw = left[3] if left else 0
+                rw = right[3] if right else 0
+                if left and right and lw != rw:
+                    narrow, wide = (lw, rw) if lw < rw else (rw, lw)
+                    y0, y1 = span(narrow)
+                    mag.rect(diff, lx, y0, rx, y1)
+                    y0, y1 = span(wide)
+                    if rw > lw:
+                        mag.rect(diff, round(cx - R.DIFF_ENC_LICON, 3), y0, rx, y1)
+                    else:
+                        mag.rect(diff, lx, y0, round(cx + R.LICON_W + R.DIFF_ENC_LICON, 3), y1)
+                    y0, y1 = span(narrow)
+                else:
+                    y0, y1 = span(max(lw, rw))
+                    mag.rect(diff, lx, y0, rx, y1)
+                lo, hi = y0 + R.DIFF_ENC_LICON_2, y1 - R.DIFF_ENC_LICON_2
+                if cwin:
+                    lo, hi = max(lo, cwin[0]), min(hi, cwin[1])
+                boxes = licon_column(mag, cont, cx, lo, hi, 0.0, maxc)
+                ylo = _snap(boxes[0][1] * UNIT_UM - R.LI_ENC_LICON_2)
+                yhi = _snap(boxes[-1][3] * UNIT_UM + R.LI_ENC_LICON_2)
+                mag.rect("locali", cx, ylo, cx + R.LICON_W, yhi)
+                out.contacts[name] = cx
+                out.li[name] = (ylo, yhi)
+            elif it[0] == "-":
+                y0, y1 = span(max(left[3], right[3]))
+                mag.rect(diff, round(left[2] + 0.15, 3), y0, right[2], y1)
+            else:
+                raise LayoutError(f"{mag.name}: unknown chain item {it!r}")
+    return out
