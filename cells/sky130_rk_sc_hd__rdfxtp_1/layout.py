@@ -57,7 +57,7 @@ PADS = {
     "BL2": [("p", "HH")],
     "BR2": [("s", "HH")], "BR1": [("s", "H")],
     "BR3": [("p", "HH")], "BR4": [("n", "Lj"), ("p", "H")], "BR6": [("n", "L"), ("p", "H")],
-    "BR5": [("s", "M")], "BR7": [("s", "m")],
+    "BR5": [("s", "m")], "BR7": [("s", "m")],
     "C1": [("s", "L"), ("s", "H")], "SI": [("s", "L")],
     "M1": [("n", "L"), ("p", "H")], "M2": [("s", "HH")], "M3": [("s", "M")],
     "M4": [("n", "Lj"), ("p", "H")], "M5": [("p", "HH")], "M6": [("s", "M")],
@@ -73,9 +73,8 @@ WIDE = {("BL2", "HH"), ("BL3", "Lj"), ("BR3", "HH"), ("BR4", "Lj"), ("M5", "HH")
 # and contacts that meet the HH track
 STUBS = {"BL2": (0.78, 1.91), "BR3": (0.78, 2.015), "M5": (0.78, 1.91),
          "BR2": (1.58, 2.015), "M2": (1.58, 2.015)}
-EXTRA = {"br_v": 0.23, "br_k": 0.2, "b": 0.06, "restore_b": 0.06, "clkp": 0.1, "m1": 0.06,
-         "BR3": 0.445, "m_v1": 0.1}   # item -> extra space before it (um)
-X0 = 0.56                      # first licon: room for the KAPWR via1 at the edge
+EXTRA = {"br_v": 0.06, "br_k": 0.2, "b": 0.06, "restore_b": 0.06, "clkp": 0.1, "m1": 0.06, "BR3": 0.445, "m_v1": 0.1}   # item -> extra space before it (um)
+X0 = 0.175                     # first licon (diffusion 0.135 um from the left edge)
 
 
 def pad_shapes(g, level):
@@ -150,7 +149,7 @@ def place():
                 if name in STRIPS and has_li(last_gate):
                     x = max(x, out[last_gate] + 0.075 + 0.34 - 0.085)
             elif prev == "|":
-                x += 0.06 + 0.27 + 0.06         # licon.5c, difftap.3, licon.5c
+                x += 0.04 + 0.27 + 0.04         # licon.5a, difftap.3, licon.5a
             x = round(x + extra, 3)
             out[name] = x
             items.append(("c", name, x))
@@ -174,14 +173,14 @@ def place():
         elif kind == "|":
             items.append(("|",))
             prev, last_gate = "|", None
-    x += 0.06
+    x += 0.04
     return out, items, round(x, 3)
 
 
 class Cell:
     def __init__(self):
         self.pos, items, xend = place()
-        sites = int((xend + 0.135) / row.SITE - 1e-9) + 1
+        sites = int((xend + 0.135) / row.SITE - 1e-9) + 1     # diffusion 0.135 um from the right edge
         self.mag = row.new_cell(NAME, sites, PORTS)
         row.body_ports(self.mag)
         n_it = [(i[0], i[1], i[2], WN.get(i[1], 0.42)) if i[0] == "g" else i for i in items]

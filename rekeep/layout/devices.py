@@ -215,8 +215,9 @@ def chain(mag: Mag, kind: str, yref: float, items: list, cwin=None, maxc: int = 
            ('g', name, x0, w) a gate of width w (l = 0.15) from x0;
            ('-',) an uncontacted series region;
            ('|',) a break: the diffusion ends after the last item and starts again.
-    A contacted region at a strip's end reaches licon.5c past its licons; between gates
-    it spans gate to gate. Regions take the width of the wider neighbouring gate: where
+    A contacted region at a strip's end reaches licon.5a (0.04 um) past its licons, the
+    caller's contact window leaving licon.5c's 0.06 um above and below; between gates it
+    spans gate to gate. Regions take the width of the wider neighbouring gate: where
     two gates differ, the narrow one's diffusion is drawn up to its next licon and the
     wide one's from 0.04 um before its licons (licon.5a). nfets ('n') stand on yref,
     pfets hang from it. The caller places x so that licon.11 and poly.4 hold.
@@ -253,8 +254,8 @@ def chain(mag: Mag, kind: str, yref: float, items: list, cwin=None, maxc: int = 
             right = next((g for g in st[i + 1:] if g[0] == "g"), None)
             if it[0] == "c":
                 _, name, cx = it
-                lx = round(left[2] + 0.15, 3) if left else round(cx - R.DIFF_ENC_LICON_2, 3)
-                rx = right[2] if right else round(cx + R.LICON_W + R.DIFF_ENC_LICON_2, 3)
+                lx = round(left[2] + 0.15, 3) if left else round(cx - R.DIFF_ENC_LICON, 3)
+                rx = right[2] if right else round(cx + R.LICON_W + R.DIFF_ENC_LICON, 3)
                 lw = left[3] if left else 0
                 rw = right[3] if right else 0
                 if left and right and lw != rw:
