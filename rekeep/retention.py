@@ -1,0 +1,493 @@
+"""rdfxtp_1 cell-level retention bench: two ngspice phases on signoff's netlist of the cell.
+
+Run by signoff (bench rdfxtp1_retention, a `command` bench) once per corner and mismatch
+sample, from the project's root, with SIGNOFF_CORNER, SIGNOFF_VDD, SIGNOFF_TEMP,
+SIGNOFF_SEED, SIGNOFF_DIR, SIGNOFF_HEADER (models, `.option seed`, `.temp`, `.param vdd`)
+and SIGNOFF_NETLIST (the cell's flat subcircuit) set:
+
+    signoff sim signoff/rekeep.toml rdfxtp1_retention --schematic [--corner C] [--samples N]
+
+Fixture, per copy of the cell (each copy has its own supplies; inputs are shared):
+- KAPWR (and VPB, the n-well) from an ideal VDD source through R_KAPWR = 20 ohm.
+- VPWR from a source that falls from VDD to 0 V over 10 ns to sleep and rises over 10 ns
+  to wake, through R_VPWR = 1 kohm, with C_VPWR = 20 fF on the cell's pin. The source and
+  resistor stand for the header and its bleeder (hdrsw_1's switch: 537 ohm at tt, 729 ohm
+  at ss; its bleeder sinks the rail through more), which join in the slice.
+- VGND = VNB = 0 V. Q loaded by C_Q = 5 fF. Inputs are ideal sources with 100 ps edges.
+
+Copies (parallel, in one deck per phase): p0 and p1 write P = 0 and P = 1 and are
+restored; c0 and c1 are the control (RESTORE held low), which must lose the bit.
+
+Phase 1 (0 to 100 ns): D = P; CLK rises at 5 ns (writes P), low from 10 ns; SAVE high
+15 to 25 ns; every node's voltage is read at 26 ns (the end of SAVE); D = ~P from 30 ns
+to the end of phase 2; CLK rises at 35 ns (writes ~P), low from 40 ns; Q read at 44 ns;
+VPWR source falls 45 to 55 ns; CLK toggles (10 ns period) from 60 ns; every node's
+voltage is read at 100 ns (CLK low since 95 ns), the rail with them.
+
+Phase 2 (0 to 85 ns) starts from phase 1's voltages at 100 ns (`.ic`, without uic),
+except that every switched node (rekeep.switched, on this netlist, every run) is set to
+the complement of its level at the end of SAVE: 0 V where it was above VDD/2, else VDD
+(design review L1, R1, R2). CLK toggles from 5 ns (rises 5, 15, 25, 35, 45 ns) while
+asleep and while the VPWR source rises (20 to 30 ns); CLK low from 50 ns; the rail read
+at 55 ns; RESTORE high 60 to 70 ns (p0, p1 only); Q read at 80 ns, CLK still low.
+
+Leakage asleep: after phase 2's transient, a DC operating point with the VPWR sources at
+0 V (their dc value; the transient uses their pwl) gives each copy's KAPWR current. It
+starts from `.nodeset` at phase 1's end voltages for every node that is not switched,
+with 1000 DC iterations allowed (`.option itl1=1000`, in both decks), since ngspice's
+gmin stepping drops nodesets: without them the balloons settled in their other state,
+or at their metastable point drawing uA (seen in mismatch samples). The bench fails when
+any of those nodes that was within 10 % of a rail ends on the other side of VDD/2. The
+transient is not used for it: 45 ns after the rail falls, KAPWR still carries nA of
+relaxation current.
+
+Both phases hold the same elements in the same order, so the kit's mismatch draws
+(AGAUSS, seeded by the header's `.option seed`) fall on the same devices; each phase
+prints every transistor's delvto and the bench fails when the two differ.
+
+Printed figures (`name = value`):
+  q_mismatches           restored copies whose Q at 80 ns is not P (a Q within 10 % of
+                         neither rail counts), bits
+  lost_unrestored_pct    control copies whose Q is ~P (a clean loss), % of control copies
+  vpwr_asleep_pct        highest VPWR pin of the copies at the end of phase 1, % of VDD
+  vpwr_awake_pct         lowest VPWR pin of the copies at 55 ns of phase 2, % of VDD
+  scrambled_nets         switched nets of the cell (nets, not copies)
+  write_errors           copies whose Q was not P at the end of SAVE or not ~P before sleep
+  t_wake_ns              longest time from the VPWR source's rise to the pin at 95 % of VDD
+  kapwr_leak_asleep_pa   largest KAPWR current of a copy asleep (DC operating point), pA
+  ngspice_cpu_s          CPU time of the two ngspice processes, s
+
+It exits non-zero when a simulation fails, a `meas` or `print` line is missing or
+garbled, the mismatch differs between phases, or no switched node is found.
+"""
+from __future__ import annotations
+
+import math
+import os
+import re
+import resource
+import subprocess
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+from rekeep.switched import Result, SwitchedError, analyse
+
+CELL = "sky130_rk_sc_hd__rdfxtp_1"
+PORTS = ("CLK", "D", "SAVE", "RESTORE", "KAPWR", "VGND", "VNB", "VPB", "VPWR", "Q")
+
+R_KAPWR = 20.0          # ohm
+R_VPWR = 1e3            # ohm
+C_VPWR = 20e-15         # F
+C_Q = 5e-15             # F
+EDGE = 0.1              # ns
+LOGIC = 0.1             # a level is clean within this share of VDD from a rail
+
+# phase 1 (ns)
+P1_CLK_P = 5.0
+SAVE_ON, SAVE_OFF = 15.0, 25.0
+T_SAVE_END = 26.0
+T_D_FLIP = 30.0
+P1_CLK_NP = 35.0
+T_PRESLEEP = 44.0
+SLEEP_FALL = 45.0
+P1_TOGGLE = (60.0, 100.0)
+T1_END = 100.0
+# phase 2 (ns)
+P2_TOGGLE = (5.0, 50.0)
+WAKE_RISE = 20.0
+T_AWAKE = 55.0
+RESTORE_ON, RESTORE_OFF = 60.0, 70.0
+T_READ = 80.0
+T2_END = 85.0
+RAMP = 10.0             # VPWR source fall and rise, ns
+PERIOD = 10.0           # clock period while toggling, ns
+
+
+@dataclass(frozen=True)
+class Copy:
+    name: str
+    p: int
+    restored: bool
+
+
+COPIES = (Copy("p0", 0, True), Copy("p1", 1, True), Copy("c0", 0, False), Copy("c1", 1, False))
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+# ---------------------------------------------------------------- ngspice output
+
+_LINE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(\S+)")
+
+
+def parse_values(text: str, names: list[str]) -> dict[str, float]:
+    """The values that ngspice printed as `name = value` for NAMES (meas and print lines).
+
+    A name that is missing, printed twice, or whose value is not a finite number fails."""
+    want = {n.lower() for n in names}
+    got: dict[str, float] = {}
+    for line in text.splitlines():
+        m = _LINE.match(line)
+        if not m or m.group(1).lower() not in want:
+            continue
+        name = m.group(1).lower()
+        try:
+            value = float(m.group(2))
+        except ValueError:
+            raise BenchError(f"garbled line for {name}: {line.strip()!r}") from None
+        if not math.isfinite(value):
+            raise BenchError(f"garbled line for {name}: {line.strip()!r}")
+        if name in got:
+            raise BenchError(f"{name} printed twice")
+        got[name] = value
+    missing = sorted(want - got.keys())
+    if missing:
+        shown = ", ".join(missing[:8]) + (" ..." if len(missing) > 8 else "")
+        raise BenchError(f"{len(missing)} value(s) missing from ngspice's output: {shown}")
+    return got
+
+
+# ngspice's lines that void a run; a dropped .ic or .nodeset ("non-existent node") too,
+# since a scramble that does not reach its node must not pass
+_FAILED = re.compile(r"(?i)^\s*error\b|timestep too small|simulation\(s\) aborted|"
+                     r"singular matrix|\bfatal\b|no such (vector|command)|could not find|"
+                     r"unknown subckt|failed!|non-existent node|undefined parameter|"
+                     r"unable to open|too (few|many) parameters|is not a valid")
+
+
+def check_log(text: str, what: str) -> None:
+    for line in text.splitlines():
+        if _FAILED.search(line):
+            raise BenchError(f"{what}: ngspice: {line.strip()}")
+
+
+# ---------------------------------------------------------------- figures
+
+def level(v: float, vdd: float) -> int | None:
+    """1 or 0 within LOGIC x VDD of a rail, else None."""
+    if v >= (1 - LOGIC) * vdd:
+        return 1
+    if v <= LOGIC * vdd:
+        return 0
+    return None
+
+
+def figures(vdd: float, q: dict[str, float], rail_asleep: dict[str, float],
+            rail_awake: dict[str, float], wake_ns: dict[str, float],
+            leak_a: dict[str, float], q_saved: dict[str, float],
+            q_presleep: dict[str, float], copies=COPIES) -> dict[str, float]:
+    """Bench figures from per-copy values (dicts keyed by copy name)."""
+    restored = [c for c in copies if c.restored]
+    control = [c for c in copies if not c.restored]
+    if not restored or not control:
+        raise BenchError("the bench needs restored and control copies")
+    mism = sum(1 for c in restored if level(q[c.name], vdd) != c.p)
+    lost = sum(1 for c in control if level(q[c.name], vdd) == 1 - c.p)
+    werr = sum(1 for c in copies if level(q_saved[c.name], vdd) != c.p
+               or level(q_presleep[c.name], vdd) != 1 - c.p)
+    return {
+        "q_mismatches": mism,
+        "lost_unrestored_pct": 100.0 * lost / len(control),
+        "vpwr_asleep_pct": max(100.0 * rail_asleep[c.name] / vdd for c in copies),
+        "vpwr_awake_pct": min(100.0 * rail_awake[c.name] / vdd for c in copies),
+        "write_errors": werr,
+        "t_wake_ns": max(wake_ns[c.name] for c in copies),
+        "kapwr_leak_asleep_pa": max(leak_a[c.name] * 1e12 for c in copies),
+    }
+
+
+def phase2_start(nodes: list[tuple[int, str, str, bool]], v1: dict[str, float],
+                 vdd: float) -> tuple[dict[str, float], dict[str, float]]:
+    """(.ic, .nodeset) of phase 2 from phase 1's readings sv<i> (end of SAVE) and ev<i>
+    (end of phase 1): a switched node gets the complement of its level at the end of
+    SAVE (0 V above VDD/2, else VDD), never of its later level (design review R1); every
+    other node its voltage at the end of phase 1, also as its nodeset."""
+    ic: dict[str, float] = {}
+    nodeset: dict[str, float] = {}
+    for i, (_, _, node, sw) in enumerate(nodes):
+        if sw:
+            ic[node] = 0.0 if v1[f"sv{i}"] > vdd / 2 else vdd
+        else:
+            ic[node] = nodeset[node] = v1[f"ev{i}"]
+    return ic, nodeset
+
+
+def same_mismatch(a: dict[str, float], b: dict[str, float], rel: float = 1e-5) -> list[str]:
+    """Devices whose printed delvto differs between the phases (or is printed in one only)."""
+    bad = sorted(set(a) ^ set(b))
+    for k in sorted(set(a) & set(b)):
+        if abs(a[k] - b[k]) > rel * max(abs(a[k]), abs(b[k]), 1e-9):
+            bad.append(k)
+    return bad
+
+
+# ---------------------------------------------------------------- decks
+
+def _pwl(points: list[tuple[float, float]]) -> str:
+    return "pwl(" + " ".join(f"{t:g}n {v:g}" for t, v in points) + ")"
+
+
+def _clock(vdd: float, toggles: list[tuple[float, float]], end: float) -> str:
+    """CLK low except high from each rise for half a period; TOGGLES: (rise, duration)."""
+    pts = [(0.0, 0.0)]
+    for start, high in toggles:
+        pts += [(start, 0.0), (start + EDGE, vdd), (start + high, vdd), (start + high + EDGE, 0.0)]
+    pts.append((end, 0.0))
+    return _pwl(pts)
+
+
+def _step(vdd: float, t: float, up: bool, end: float, ramp: float = EDGE) -> str:
+    a, b = (0.0, vdd) if up else (vdd, 0.0)
+    return _pwl([(0.0, a), (t, a), (t + ramp, b), (end, b)])
+
+
+def _toggles(first: float, last: float) -> list[tuple[float, float]]:
+    out, t = [], first
+    while t < last - 1e-9:
+        out.append((t, PERIOD / 2))
+        t += PERIOD
+    return out
+
+
+def sources(phase: int, vdd: float) -> dict[str, str]:
+    """Waveform of each shared source and of the VPWR sources, by node."""
+    if phase == 1:
+        end = T1_END
+        clk = _clock(vdd, [(P1_CLK_P, 5.0), (P1_CLK_NP, 5.0)] + _toggles(*P1_TOGGLE), end)
+        save = _pwl([(0, 0), (SAVE_ON, 0), (SAVE_ON + EDGE, vdd), (SAVE_OFF, vdd),
+                     (SAVE_OFF + EDGE, 0), (end, 0)])
+        rst = "0"
+        d = {p: _step(vdd, T_D_FLIP, up=(p == 0), end=end) for p in (0, 1)}
+        vp = _step(vdd, SLEEP_FALL, up=False, end=end, ramp=RAMP)
+    else:
+        end = T2_END
+        clk = _clock(vdd, _toggles(*P2_TOGGLE), end)
+        save = "0"
+        rst = _pwl([(0, 0), (RESTORE_ON, 0), (RESTORE_ON + EDGE, vdd), (RESTORE_OFF, vdd),
+                    (RESTORE_OFF + EDGE, 0), (end, 0)])
+        d = {p: f"{(1 - p) * vdd:g}" for p in (0, 1)}
+        vp = _step(vdd, WAKE_RISE, up=True, end=end, ramp=RAMP)
+    return {"clk": clk, "save": save, "rst": rst, "d0": d[0], "d1": d[1], "vp": vp}
+
+
+def port_map(k: int, c: Copy) -> dict[str, str]:
+    """Deck node of each cell port in copy K."""
+    return {"clk": "clk", "d": f"d{c.p}", "save": "save",
+            "restore": "rst" if c.restored else "0",
+            "kapwr": f"kap{k}", "vpb": f"kap{k}", "vgnd": "0", "vnb": "0",
+            "vpwr": f"vpwr{k}", "q": f"q{k}"}
+
+
+DRIVEN = {"0", "clk", "save", "rst", "d0", "d1"}
+
+
+def deck_nodes(res: Result) -> list[tuple[int, str, str, bool]]:
+    """(copy, cell node, deck node, switched) for every node that phase 2 sets by .ic."""
+    switched = set(res.switched_nodes)
+    out, seen = [], set()
+    for k, c in enumerate(COPIES, 1):
+        ports = port_map(k, c)
+        for n in res.cell.nodes:
+            node = ports.get(n, f"x{k}.{n}") if n not in ("0", "gnd") else "0"
+            if node in DRIVEN or node in seen:
+                continue
+            seen.add(node)
+            out.append((k, n, node, n in switched))
+    return out
+
+
+def fet_probe(k: int, fet) -> str:
+    return f"@m.x{k}.{fet.name}.m{fet.model}[delvto]"
+
+
+def deck(phase: int, res: Result, header: str, netlist: str, vdd: float,
+         ic: dict[str, float] | None = None, nodeset: dict[str, float] | None = None) -> str:
+    nodes = deck_nodes(res)
+    src = sources(phase, vdd)
+    end = T1_END if phase == 1 else T2_END
+    what = ("write P, SAVE, write ~P, sleep" if phase == 1
+            else "scrambled start, wake, RESTORE, read Q")
+    lines = [f"rdfxtp_1 retention bench, phase {phase}: {what}",
+             f".include {header}", f".include {netlist}", "",
+             "* shared inputs",
+             f"vclk clk 0 {src['clk']}", f"vsave save 0 {src['save']}",
+             f"vrst rst 0 {src['rst']}", f"vd0 d0 0 {src['d0']}", f"vd1 d1 0 {src['d1']}"]
+    for k, c in enumerate(COPIES, 1):
+        ports = port_map(k, c)
+        conn = " ".join(ports[p] for p in res.cell.ports)
+        lines += ["", f"* copy {k}: {c.name}, P = {c.p}, "
+                      + ("restored" if c.restored else "control (RESTORE low)"),
+                  f"vkap{k} kapsrc{k} 0 {vdd:g}", f"rkap{k} kapsrc{k} kap{k} {R_KAPWR:g}",
+                  f"vvp{k} vpsrc{k} 0 dc 0 {src['vp']}", f"rvp{k} vpsrc{k} vpwr{k} {R_VPWR:g}",
+                  f"cvp{k} vpwr{k} 0 {C_VPWR:g}",
+                  f"x{k} {conn} {res.cell.name}",
+                  f"cq{k} q{k} 0 {C_Q:g}"]
+    if ic is not None:
+        lines += ["", "* phase 1's voltages at its end; switched nodes set to the complement of "
+                      "their level at the end of SAVE"]
+        lines += [f".ic v({node})={ic[node]:.6g}" for _, _, node, _ in nodes]
+    if nodeset:
+        lines += ["", "* the asleep operating point (KAPWR leakage) starts from phase 1's state of "
+                      "the nodes that are not switched"]
+        lines += [f".nodeset v({node})={v:.6g}" for node, v in nodeset.items()]
+    # runs 1 ns past the last reading: meas cannot find a value at the very end
+    # itl1: Newton from the nodesets converges without gmin stepping, which loses them
+    lines += ["", ".option itl1=1000", "", ".control", "set num_threads=1",
+              f"tran 20p {end + 1:g}n 0 200p"]
+    if phase == 1:
+        for i, (_, _, node, _) in enumerate(nodes):
+            lines.append(f"meas tran sv{i} find v({node}) at={T_SAVE_END:g}n")
+            lines.append(f"meas tran ev{i} find v({node}) at={T1_END:g}n")
+        for k, _ in enumerate(COPIES, 1):
+            lines.append(f"meas tran qw{k} find v(q{k}) at={T_PRESLEEP:g}n")
+    else:
+        for k, _ in enumerate(COPIES, 1):
+            lines.append(f"meas tran q{k} find v(q{k}) at={T_READ:g}n")
+            lines.append(f"meas tran va{k} find v(vpwr{k}) at={T_AWAKE:g}n")
+            lines.append(f"meas tran tw{k} when v(vpwr{k})={0.95 * vdd:g} rise=1")
+        # asleep leakage: a DC operating point with the VPWR sources at their dc value (0 V)
+        lines.append("op")
+        for k, _ in enumerate(COPIES, 1):
+            lines.append(f"let ik{k} = -i(vkap{k})")
+            lines.append(f"print ik{k}")
+        for i, (_, _, node, sw) in enumerate(nodes):
+            if not sw:
+                lines.append(f"let op{i} = v({node})")
+                lines.append(f"print op{i}")
+    for k, _ in enumerate(COPIES, 1):
+        for j, f in enumerate(res.cell.fets):
+            lines.append(f"let dvt{k}_{j} = {fet_probe(k, f)}")
+            lines.append(f"print dvt{k}_{j}")
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+# ---------------------------------------------------------------- running
+
+def run_ngspice(path: Path) -> tuple[str, float]:
+    """ngspice's output for the deck at PATH and its CPU time, s; fails on an error."""
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    try:      # signoff's own time-out for the command bounds the run
+        proc = subprocess.run(["ngspice", "-b", path.name], cwd=path.parent, text=True,
+                              capture_output=True)
+    except FileNotFoundError:
+        raise BenchError("ngspice is not installed") from None
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    out = proc.stdout + proc.stderr
+    path.with_suffix(".log").write_text(out)
+    if proc.returncode != 0:
+        raise BenchError(f"{path.name}: ngspice exited with {proc.returncode}; see "
+                         f"{path.with_suffix('.log')}")
+    check_log(out, path.name)
+    return out, cpu
+
+
+def env(name: str) -> str:
+    value = os.environ.get(name)
+    if not value:
+        raise BenchError(f"{name} is not set (the bench is run by signoff)")
+    return value
+
+
+def run() -> dict[str, float]:
+    vdd = float(env("SIGNOFF_VDD"))
+    out_dir = Path(env("SIGNOFF_DIR"))
+    header = Path(env("SIGNOFF_HEADER")).resolve()
+    netlist = Path(env("SIGNOFF_NETLIST")).resolve()
+    if not header.is_file():
+        raise BenchError(f"no header at {header}")
+    res = analyse(netlist, CELL, inputs=("CLK", "D"), inactive_low=("SAVE", "RESTORE"))
+    missing = [p for p in PORTS if p.lower() not in res.cell.ports]
+    extra = [p for p in res.cell.ports if p.upper() not in PORTS]
+    if missing or extra:
+        raise BenchError(f"{netlist}: ports differ from {' '.join(PORTS)}: "
+                         f"missing {missing}, extra {extra}")
+    nodes = deck_nodes(res)
+    nfet = len(res.cell.fets)
+    dvt_names = [f"dvt{k}_{j}" for k in range(1, len(COPIES) + 1) for j in range(nfet)]
+
+    p1 = out_dir / "phase1.sp"
+    p1.write_text(deck(1, res, str(header), str(netlist), vdd))
+    out1, cpu1 = run_ngspice(p1)
+    names1 = ([f"sv{i}" for i in range(len(nodes))] + [f"ev{i}" for i in range(len(nodes))]
+              + [f"qw{k}" for k in range(1, len(COPIES) + 1)]
+              + dvt_names)
+    v1 = parse_values(out1, names1)
+
+    ic, nodeset = phase2_start(nodes, v1, vdd)
+    rows = ["copy,cell_node,deck_node,switched,v_save_end,v_phase1_end,v_phase2_start"]
+    for i, (k, n, node, sw) in enumerate(nodes):
+        rows.append(f"{k},{n},{node},{int(sw)},{v1[f'sv{i}']:.6g},{v1[f'ev{i}']:.6g},"
+                    f"{ic[node]:.6g}")
+    (out_dir / "nodes.csv").write_text("\n".join(rows) + "\n")
+
+    p2 = out_dir / "phase2.sp"
+    p2.write_text(deck(2, res, str(header), str(netlist), vdd, ic, nodeset))
+    out2, cpu2 = run_ngspice(p2)
+    kept = [i for i, (_, _, _, sw) in enumerate(nodes) if not sw]
+    names2 = ([f"{m}{k}" for m in ("q", "va", "tw", "ik") for k in range(1, len(COPIES) + 1)]
+              + [f"op{i}" for i in kept] + dvt_names)
+    v2 = parse_values(out2, names2)
+    # nodes at a rail at the end of phase 1 (not the mid-rail nodes of off stacks)
+    moved = [nodes[i][2] for i in kept if level(v1[f"ev{i}"], vdd) is not None
+             and (v2[f"op{i}"] > vdd / 2) != (v1[f"ev{i}"] > vdd / 2)]
+    if moved:
+        raise BenchError(f"the asleep operating point left phase 1's state at {len(moved)} "
+                         f"node(s), first {moved[0]}: its KAPWR current is not the asleep one")
+
+    d1 = {n: v1[n] for n in dvt_names}
+    d2 = {n: v2[n] for n in dvt_names}
+    bad = same_mismatch(d1, d2)
+    if bad:
+        raise BenchError(f"mismatch differs between the phases for {len(bad)} device(s), "
+                         f"first {bad[0]}")
+
+    node_index = {node: i for i, (_, _, node, _) in enumerate(nodes)}
+    per: dict[str, dict[str, float]] = {}
+    for k, c in enumerate(COPIES, 1):
+        per[c.name] = {
+            "q_saved": v1[f"sv{node_index[f'q{k}']}"],
+            "q_presleep": v1[f"qw{k}"],
+            "rail_asleep": v1[f"ev{node_index[f'vpwr{k}']}"],
+            "leak_a": v2[f"ik{k}"],
+            "rail_awake": v2[f"va{k}"],
+            "q": v2[f"q{k}"],
+            "wake_ns": v2[f"tw{k}"] * 1e9 - WAKE_RISE,
+        }
+    figs = figures(vdd, **{key: {c: per[c][key] for c in per} for key in per["p0"]})
+    figs["scrambled_nets"] = len(res.switched)
+    figs["ngspice_cpu_s"] = round(cpu1 + cpu2, 2)
+
+    keys = list(per["p0"])
+    table = ["copy,p,restored," + ",".join(keys)]
+    for c in COPIES:
+        table.append(f"{c.name},{c.p},{int(c.restored)},"
+                     + ",".join(f"{per[c.name][key]:.4g}" for key in keys))
+    (out_dir / "copies.csv").write_text("\n".join(table) + "\n")
+    # one device's mismatch as both phases printed it, for the log
+    figs["_dvt_first"] = (res.cell.fets[0].name, d1["dvt1_0"], d2["dvt1_0"])
+    return figs
+
+
+def main() -> int:
+    try:
+        figs = run()
+    except (BenchError, SwitchedError) as exc:
+        print(f"error: {exc}", file=sys.stderr)
+        return 1
+    name, a, b = figs.pop("_dvt_first")
+    print(f"* delvto of x1.{name}: phase 1 {a:.6g} V, phase 2 {b:.6g} V", file=sys.stderr)
+    for k in ("q_mismatches", "lost_unrestored_pct", "vpwr_asleep_pct", "vpwr_awake_pct",
+              "scrambled_nets", "write_errors", "t_wake_ns", "kapwr_leak_asleep_pa",
+              "ngspice_cpu_s"):
+        v = figs[k]
+        print(f"{k} = {v:g}" if isinstance(v, int) else f"{k} = {v:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

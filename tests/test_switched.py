@@ -1,0 +1,85 @@
+"""rekeep.switched: switched nodes by connectivity, and the netlists it must refuse."""
+from pathlib import Path
+
+import pytest
+
+from rekeep.switched import SwitchedError, analyse
+
+CASES = Path(__file__).parent / "cases"
+ROOT = Path(__file__).parent.parent
+CELL = "sky130_rk_sc_hd__rdfxtp_1"
+SCHEMATIC = ROOT / "cells" / CELL / f"{CELL}.spice"
+
+BALLOON = {"b", "bb", "a_600_47#", "a_600_311#"}
+SLAVE = {"q", "s1", "s2", "a_310_47#", "a_310_311#"}
+
+
+def test_balloon_on_kapwr_is_not_switched():
+    res = analyse(CASES / "switched_balloon_kapwr.spice", CELL)
+    assert set(res.switched) == SLAVE
+    assert not BALLOON & set(res.switched)
+    assert "a_900_900#" in res.nets and "a_900_900#" not in res.switched
+    # s2 is one net of two pieces joined by a resistor; both pieces are scrambled
+    assert set(res.nets["s2"]) == {"s2", "s2__1"}
+    assert {"s2", "s2__1"} <= set(res.switched_nodes)
+    # the inverters on KAPWR were followed, source and drain in either order
+    assert res.levels["save_b"] == 1 and res.levels["restore_b"] == 1
+
+
+def test_balloon_on_vpwr_is_switched():
+    res = analyse(CASES / "switched_balloon_vpwr.spice", CELL)
+    assert set(res.switched) == SLAVE | BALLOON
+    assert "save_b" not in res.switched and "restore_b" not in res.switched
+
+
+def test_schematic_count():
+    """The count that row rdfxtp1_scrambled takes as its bound."""
+    res = analyse(SCHEMATIC, CELL)
+    assert set(res.switched) == {"q", "clkn", "clkp", "dn", "m1", "m2", "mfn", "mfp",
+                                 "s1", "s2", "sfn1", "sfn2", "sfp1", "sfp2"}
+    assert not {"b", "bb", "bfn", "bfp", "save_b", "restore_b"} & set(res.switched)
+
+
+def test_schematic_with_balloon_on_vpwr(tmp_path):
+    text = SCHEMATIC.read_text()
+    for dev in ("xbip bb b", "xbfp2 bfp bb"):
+        assert f"{dev} KAPWR" in text
+        text = text.replace(f"{dev} KAPWR", f"{dev} VPWR")
+    path = tmp_path / "fault.spice"
+    path.write_text(text)
+    res = analyse(path, CELL)
+    assert {"b", "bb", "bfn", "bfp"} <= set(res.switched)
+    assert len(res.switched) == 18
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(SwitchedError, match="no netlist"):
+        analyse(tmp_path / "absent.spice", CELL)
+
+
+def test_unparsed_line_fails():
+    with pytest.raises(SwitchedError, match=r":6: line not understood"):
+        analyse(CASES / "switched_garbled_line.spice", CELL)
+
+
+def test_wrong_terminal_count_fails():
+    with pytest.raises(SwitchedError, match="needs 4 terminals"):
+        analyse(CASES / "switched_garbled_terminals.spice", CELL)
+
+
+def test_capacitor_without_value_fails(tmp_path):
+    path = tmp_path / "c.spice"
+    path.write_text((CASES / "switched_balloon_kapwr.spice").read_text()
+                    .replace("C0 CLK VGND 0.1f", "C0 CLK VGND"))
+    with pytest.raises(SwitchedError, match="two nodes and a value"):
+        analyse(path, CELL)
+
+
+def test_no_subckt_for_cell_fails():
+    with pytest.raises(SwitchedError, match="no .subckt sky130_rk_sc_hd__rdfxtp_1"):
+        analyse(CASES / "switched_no_subckt.spice", CELL)
+
+
+def test_no_switched_node_fails():
+    with pytest.raises(SwitchedError, match="no switched node"):
+        analyse(CASES / "switched_none.spice", CELL)
