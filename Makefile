@@ -6,7 +6,7 @@ PYTHON ?= python3
 export PYTHONPATH := $(CURDIR)$(if $(PYTHONPATH),:$(PYTHONPATH))
 
 # Cells drawn so far; the rest stand in signoff/pending.
-CELLS := sky130_rk_sc_hd__aotap_1 sky130_rk_sc_hd__hdrsw_1
+CELLS := sky130_rk_sc_hd__aotap_1 sky130_rk_sc_hd__hdrsw_1 sky130_rk_sc_hd__rdfxtp_1
 
 MAG := $(CELLS:%=build/mag/%.mag)
 GDS := $(CELLS:%=build/gds/%.gds)

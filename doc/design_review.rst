@@ -38,7 +38,7 @@ the block's rail sits below 95 %.
 What was run: nothing; the slice and its bench are not built (order of work 3 and 4).
 The scaling follows from the current being proportional to the bits.
 
-Rule for the sleep bench (``docs/sleep_bench.md``): KAPWR's source resistance and
+Rule for the sleep bench (``doc/sleep_bench.md``): KAPWR's source resistance and
 inductance are the block's multiplied by 32/4; KAPWR decoupling and trickle-switch
 width per bit equal the block's; the sizing study gives the switches 5 % of the
 supply less the KAPWR droop. The case stands in ``signoff/pending``.

@@ -1,0 +1,101 @@
+"""rekeep.layout.devices.chain (n and p rows at given x) and the band spacing of
+rdfxtp_1's generator (cells/sky130_rk_sc_hd__rdfxtp_1/layout.py)."""
+import importlib.util
+from pathlib import Path
+
+import pytest
+
+from rekeep.layout.devices import chain
+from rekeep.layout.mag import LayoutError, Mag, to_units
+
+ROOT = Path(__file__).resolve().parents[1]
+
+
+def um(*values):
+    return tuple(to_units(v) for v in values)
+
+
+def fresh():
+    return Mag("chain_case", 4.6, 2.72)
+
+
+def test_contacted_ends_and_shared_contact():
+    mag = fresh()
+    items = [("c", "a", 0.2), ("g", "G1", 0.425, 0.42), ("c", "m", 0.63),
+             ("g", "G2", 0.855, 0.42), ("c", "z", 1.06)]
+    ch = chain(mag, "n", 0.235, items, cwin=(0.335, 0.56))
+    assert ch.gates == {"G1": (0.425, 0.575), "G2": (0.855, 1.005)}
+    assert ch.contacts == {"a": 0.2, "m": 0.63, "z": 1.06}
+    diff = sorted(mag.rects["ndiff"])
+    # end regions reach 0.04 um past the licons (licon.5a); the middle spans gate to gate
+    assert diff[0] == um(0.16, 0.235, 0.425, 0.655)
+    assert um(0.575, 0.235, 0.855, 0.655) in diff
+    assert diff[-1] == um(1.005, 0.235, 1.27, 0.655)
+    assert sorted(mag.rects["nmos"]) == [um(0.425, 0.235, 0.575, 0.655), um(0.855, 0.235, 1.005, 0.655)]
+
+
+def test_pfets_hang_from_yref_and_break_splits_the_strip():
+    mag = fresh()
+    items = [("c", "a", 0.2), ("g", "G1", 0.425, 0.42), ("c", "b", 0.63), ("|",),
+             ("c", "d", 1.1), ("g", "G2", 1.325, 0.42), ("c", "e", 1.53)]
+    chain(mag, "p", 2.485, items, cwin=(2.165, 2.39))
+    diff = sorted(mag.rects["pdiff"])
+    assert all(r[1] == to_units(2.065) and r[3] == to_units(2.485) for r in diff)
+    # nothing is drawn between the two strips' contacts (0.84 to 1.06 um)
+    assert not [r for r in diff if r[0] < to_units(1.06) and r[2] > to_units(0.84)]
+
+
+def test_unequal_gates_step_at_the_contact():
+    mag = fresh()
+    items = [("c", "a", 0.2), ("g", "G1", 0.425, 0.42), ("c", "m", 0.69),
+             ("g", "G2", 0.915, 1.0), ("c", "z", 1.12)]
+    chain(mag, "p", 2.485, items, cwin=(2.165, 2.39))
+    diff = mag.rects["pdiff"]
+    assert um(0.575, 2.065, 0.915, 2.485) in diff        # narrow part, gate to gate
+    assert um(0.65, 1.485, 0.915, 2.485) in diff         # wide part from 0.04 um before the licon
+
+
+def test_unknown_item_fails():
+    with pytest.raises(LayoutError, match="unknown chain item"):
+        chain(fresh(), "n", 0.235, [("c", "a", 0.2), ("g", "G", 0.425, 0.42), ("x",),
+                                   ("c", "b", 0.9)])
+
+
+def flop():
+    spec = importlib.util.spec_from_file_location(
+        "rdfxtp_layout", ROOT / "cells/sky130_rk_sc_hd__rdfxtp_1/layout.py")
+    mod = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(mod)
+    return mod
+
+
+def test_pads_keep_li_spacing_from_drain_strips():
+    mod = flop()
+    pos, items, _ = mod.place()
+    order = [i for i in items if i[0] in "cg"]
+    for k, it in enumerate(order):
+        if it[0] != "c" or it[1] not in mod.STRIPS:
+            continue
+        xc = pos[it[1]] + 0.085
+        for nb in (order[k - 1] if k else None, order[k + 1] if k + 1 < len(order) else None):
+            if nb and nb[0] == "g" and mod.PADS.get(nb[1]):
+                assert abs(pos[nb[1]] + 0.075 - xc) >= 0.34 - 1e-9, (it[1], nb[1])
+
+
+def test_gate_pitch_just_past_poly_spacing():
+    mod = flop()
+    # two M-level contacts side by side: poly pads 0.27 wide need 0.27 + 0.21 = 0.48
+    mod.PADS["GA"] = [("s", "M")]
+    mod.PADS["GB"] = [("s", "M")]
+    assert mod.gate_pitch("GA", "GB") == pytest.approx(0.48)
+    # an M contact beside an H contact: their poly is 0.03 um apart in height, under 0.21
+    mod.PADS["GB"] = [("s", "H")]
+    assert mod.gate_pitch("GA", "GB") == pytest.approx(0.48)
+    # an nfet gate's L contact beside a pfet gate's H contact: 0.33 um apart in height, so
+    # nothing in the band limits them (the diffusion rules set their pitch)
+    mod.PADS["GA"] = [("n", "L")]
+    mod.PADS["GB"] = [("p", "H")]
+    assert mod.gate_pitch("GA", "GB") == 0.0
+    # an L contact beside a shared gate's full-height poly: 0.135 + 0.075 + 0.21
+    mod.PADS["GB"] = [("s", "H")]
+    assert mod.gate_pitch("GA", "GB") == pytest.approx(0.42)

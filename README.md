@@ -14,7 +14,7 @@ proves them (planned). The plan is `architecture.md` of the project's shared fol
     make test     # the project's tests (pytest)
 
 `make devices` runs the pfet_01v8_hvt device bench at tt and ss. The cells' figures and
-the runs that made them are in `docs/cells.md`.
+the runs that made them are in `doc/cells.md`.
 
 `make test` makes a venv from `pyproject.toml` in `build/` for pytest. `.ci/run` runs both, then the sign-off
 (`signoff run signoff/rekeep.toml`) and prints `signoff/pending` and its own time.
