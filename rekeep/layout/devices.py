@@ -119,25 +119,9 @@ def mos_stack(mag: Mag, kind: str, x0: float, yref: float, pattern: str, w, l=0.
             toward_right = step and right_w > left_w
             xc = round(x + before + (extra if (i == 0 or toward_right) else 0.0), 3)
             nxt = round(x + before + R.LICON_W + after + extra, 3)
-            y0, y1 = span(max(left_w, right_w))
-            if step:
-                s0, s1 = span(min(left_w, right_w))
-                mag.rect(diff, x, s0, nxt, s1)
-                if toward_right:
-                    mag.rect(diff, round(xc - R.DIFF_ENC_LICON, 3), y0, nxt, y1)
-                else:
-                    mag.rect(diff, x, y0, round(xc + R.LICON_W + R.DIFF_ENC_LICON, 3), y1)
-            else:
-                mag.rect(diff, x, y0, nxt, y1)
-            lo, hi = y0 + R.DIFF_ENC_LICON_2, y1 - R.DIFF_ENC_LICON_2
-            if cwin:
-                lo, hi = max(lo, cwin[0]), min(hi, cwin[1])
-            boxes = licon_column(mag, cont, xc, lo, hi, 0.0, maxc)
-            ylo = _snap(boxes[0][1] * UNIT_UM - R.LI_ENC_LICON_2)
-            yhi = _snap(boxes[-1][3] * UNIT_UM + R.LI_ENC_LICON_2)
-            mag.rect("locali", xc, ylo, xc + R.LICON_W, yhi)
+            y0, y1 = _contact_diff(mag, diff, x, nxt, xc, left_w, right_w, span)
             st.contacts.append(xc)
-            st.li.append((ylo, yhi))
+            st.li.append(_contact_column(mag, cont, xc, y0, y1, cwin, maxc))
             x = nxt
         elif ch in "-=s":
             gap = {"-": R.POLY_S, "=": R.LICON_S_GATE * 2 + R.LICON_W,
@@ -162,6 +146,40 @@ def mos_stack(mag: Mag, kind: str, x0: float, yref: float, pattern: str, w, l=0.
             raise LayoutError(f"{mag.name}: unknown stack element {ch!r}")
     st.x1 = x
     return st
+
+
+def _contact_diff(mag: Mag, diff: str, x0: float, x1: float, xc: float, lw: float, rw: float,
+                  span) -> tuple:
+    """Diffusion of a contacted region x0..x1 whose licon column starts at xc, between
+    gates of widths lw and rw (0 where the strip ends). Where the two differ, the
+    narrower width spans the region and the wider one starts or ends 0.04 um past the
+    licons (licon.5a), so the step keeps poly.4 from the narrower gate. Returns the wider
+    span (y0, y1), in which the licons go."""
+    y0, y1 = span(max(lw, rw))
+    if lw and rw and lw != rw:
+        n0, n1 = span(min(lw, rw))
+        mag.rect(diff, x0, n0, x1, n1)
+        if rw > lw:
+            mag.rect(diff, round(xc - R.DIFF_ENC_LICON, 3), y0, x1, y1)
+        else:
+            mag.rect(diff, x0, y0, round(xc + R.LICON_W + R.DIFF_ENC_LICON, 3), y1)
+    else:
+        mag.rect(diff, x0, y0, x1, y1)
+    return y0, y1
+
+
+def _contact_column(mag: Mag, cont: str, xc: float, y0: float, y1: float, cwin,
+                    maxc: int) -> tuple:
+    """Licons from xc in the diffusion span y0..y1 (licon.5c above and below, inside cwin
+    where given) and their li1 (li.5); returns the li1's (y0, y1)."""
+    lo, hi = y0 + R.DIFF_ENC_LICON_2, y1 - R.DIFF_ENC_LICON_2
+    if cwin:
+        lo, hi = max(lo, cwin[0]), min(hi, cwin[1])
+    boxes = licon_column(mag, cont, xc, lo, hi, 0.0, maxc)
+    ylo = _snap(boxes[0][1] * UNIT_UM - R.LI_ENC_LICON_2)
+    yhi = _snap(boxes[-1][3] * UNIT_UM + R.LI_ENC_LICON_2)
+    mag.rect("locali", xc, ylo, xc + R.LICON_W, yhi)
+    return ylo, yhi
 
 
 def mcon(mag: Mag, xc: float, yc: float, vertical: bool = True) -> None:
@@ -256,30 +274,10 @@ def chain(mag: Mag, kind: str, yref: float, items: list, cwin=None, maxc: int = 
                 _, name, cx = it
                 lx = round(left[2] + 0.15, 3) if left else round(cx - R.DIFF_ENC_LICON, 3)
                 rx = right[2] if right else round(cx + R.LICON_W + R.DIFF_ENC_LICON, 3)
-                lw = left[3] if left else 0
-                rw = right[3] if right else 0
-                if left and right and lw != rw:
-                    narrow, wide = (lw, rw) if lw < rw else (rw, lw)
-                    y0, y1 = span(narrow)
-                    mag.rect(diff, lx, y0, rx, y1)
-                    y0, y1 = span(wide)
-                    if rw > lw:
-                        mag.rect(diff, round(cx - R.DIFF_ENC_LICON, 3), y0, rx, y1)
-                    else:
-                        mag.rect(diff, lx, y0, round(cx + R.LICON_W + R.DIFF_ENC_LICON, 3), y1)
-                    y0, y1 = span(narrow)
-                else:
-                    y0, y1 = span(max(lw, rw))
-                    mag.rect(diff, lx, y0, rx, y1)
-                lo, hi = y0 + R.DIFF_ENC_LICON_2, y1 - R.DIFF_ENC_LICON_2
-                if cwin:
-                    lo, hi = max(lo, cwin[0]), min(hi, cwin[1])
-                boxes = licon_column(mag, cont, cx, lo, hi, 0.0, maxc)
-                ylo = _snap(boxes[0][1] * UNIT_UM - R.LI_ENC_LICON_2)
-                yhi = _snap(boxes[-1][3] * UNIT_UM + R.LI_ENC_LICON_2)
-                mag.rect("locali", cx, ylo, cx + R.LICON_W, yhi)
+                y0, y1 = _contact_diff(mag, diff, lx, rx, cx, left[3] if left else 0,
+                                       right[3] if right else 0, span)
                 out.contacts[name] = cx
-                out.li[name] = (ylo, yhi)
+                out.li[name] = _contact_column(mag, cont, cx, y0, y1, cwin, maxc)
             elif it[0] == "-":
                 y0, y1 = span(max(left[3], right[3]))
                 mag.rect(diff, round(left[2] + 0.15, 3), y0, right[2], y1)
