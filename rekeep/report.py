@@ -69,10 +69,17 @@ def table(cells: list[str]) -> str:
         w, h, pins = lef_facts(Path("build/lef") / f"{cell}.lef")
         n = devices(Path("cells") / cell / f"{cell}.spice")
         rows.append((cell, str(round(w / 0.46)), f"{w:.2f}", f"{w * h:.4f}", str(n),
-                     " ".join(pins), *(str(figs.get(f"{cell}.{k}", "-")) if judged(cell, inputs)
+                     " ".join(pins), *(figure(figs.get(f"{cell}.{k}")) if judged(cell, inputs)
                                        else "-" for k in ("area_um2", "wiring_fF"))))
     widths = [max(len(r[i]) for r in rows) for i in range(len(rows[0]))]
     return "\n".join("  ".join(c.ljust(widths[i]) for i, c in enumerate(r)) for r in rows)
+
+
+def figure(value) -> str:
+    """A signoff figure as the table shows it: five significant digits, '-' where absent."""
+    if value is None:
+        return "-"
+    return f"{value:.5g}" if isinstance(value, float) else str(value)
 
 
 def main(argv=None) -> int:

@@ -85,3 +85,10 @@ def test_main_fails(tmp_path, monkeypatch, capsys, lef, figures, cause):
     monkeypatch.chdir(tmp_path)
     assert report.main(["report_size"]) == 1
     assert cause in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("value,shown", [
+    (21.46345000000001, "21.463"), (0.55828, "0.55828"), (42.5408, "42.541"), (None, "-"), (40, "40"),
+])
+def test_figure_rounding(value, shown):
+    assert report.figure(value) == shown
