@@ -43,9 +43,8 @@ JOG_A, JOG_B = (1.25, 1.40), (1.275, 1.425)
 SEQ = """
 c:save_b g:BL5 c:bl_k g:BL4 - g:BL3 c:b g:BL2 c:s2a |
 c:bb2 g:BR2 c:br_k g:BR1 c:restore_b |
-c:bb g:BR3 c:s1 g:BR4 - g:BR6 - g:BR5 c:br_v g:BR7 c:q |
-c:c_v g:C1 c:clkp |
-c:s2b g:SI c:si_v |
+c:bb g:BR3 c:s1 g:BR4 - g:BR5 - g:BR6 c:br_v g:BR7 c:q |
+c:clkp g:C1 c:c_v g:SI c:s2b |
 c:s1m g:M1 c:m2 g:M2 c:m_v1 g:M3 - g:M4 c:m1 g:M5 c:dn g:M6 c:m_v2 g:M7 c:clkn
 """
 WN = {"BR7": 0.65}
@@ -58,7 +57,7 @@ PADS = {
     "BR2": [("s", "HH")], "BR1": [("s", "H")],
     "BR3": [("p", "HH")], "BR4": [("n", "Lj"), ("p", "H")], "BR6": [("n", "L"), ("p", "H")],
     "BR5": [("s", "m")], "BR7": [("s", "m")],
-    "C1": [("s", "L"), ("s", "H")], "SI": [("s", "L")],
+    "C1": [("s", "L"), ("s", "H")], "SI": [("s", "HH")],
     "M1": [("n", "L"), ("p", "H")], "M2": [("s", "HH")], "M3": [("s", "M")],
     "M4": [("n", "Lj"), ("p", "H")], "M5": [("p", "HH")], "M6": [("s", "M")],
     "M7": [("s", "M")],
@@ -72,8 +71,8 @@ WIDE = {("BL2", "HH"), ("BL3", "Lj"), ("BR3", "HH"), ("BR4", "Lj"), ("M5", "HH")
 # li1 at a gate's column (y0, y1): a crossed pair's upper contact down to the L track,
 # and contacts that meet the HH track
 STUBS = {"BL2": (0.78, 1.91), "BR3": (0.78, 2.015), "M5": (0.78, 1.91),
-         "BR2": (1.58, 2.015), "M2": (1.58, 2.015)}
-EXTRA = {"br_v": 0.06, "br_k": 0.2, "b": 0.06, "restore_b": 0.06, "clkp": 0.1, "m1": 0.06, "BR3": 0.445, "m_v1": 0.1}   # item -> extra space before it (um)
+         "BR2": (1.58, 2.015), "M2": (1.58, 2.015), "SI": (1.58, 2.015)}
+EXTRA = {"br_v": 0.23, "br_k": 0.2, "b": 0.055, "restore_b": 0.055, "clkp": 0, "m1": 0.055, "m_v1": 0.1, "SI": 0.05, "M1": 0.055, "s1": 0.09, "BR4": 0.055, "C1": 0.09}   # item -> extra space before it (um)
 X0 = 0.175                     # first licon (diffusion 0.135 um from the left edge)
 
 
@@ -242,7 +241,7 @@ def draw_routes(c):
             op = st[0]
             if op == "m1":                      # met1 wire on a track between two points
                 _, t, a, b = st
-                c.m1_h(X(c, a), X(c, b), TRACK[t], *(0.07 if e == "XW" else 0.145 for e in (a, b)))
+                c.m1_h(X(c, a), X(c, b), TRACK[t], *(0.07 if e == "XB" else 0.145 for e in (a, b)))
             elif op == "v":                     # met1 from one track to another at a point
                 _, a, t0, t1 = st
                 c.m1_v(X(c, a), TRACK[t0], TRACK[t1])
@@ -256,12 +255,6 @@ def draw_routes(c):
                 raise LayoutError(f"{NAME}: unknown route step {st!r}")
 
 
-def xw(c):
-    """Where s2 rises from the T1 track to M, between the bb strip and BR3."""
-    mid = (c.x("bb") + 0.43 + c.x("BR3") - 0.355) / 2
-    return round(round(mid / 0.005) * 0.005, 3)
-
-
 ROUTES = {
     "SAVE": [("mc", "BL3", "H"), ("mc", "BL5", "H"), ("m1", "H", "BL5", "BL3")],
     "save_b": [("mc", "BL2", "L"), ("mc", "BL3", "L"), ("mc", "save_b", "L"),
@@ -271,15 +264,15 @@ ROUTES = {
     "RESTORE": [("mc", "BR1", "H"), ("mc", "BR4", "H"), ("m1", "H", "BR1", "BR4")],
     "restore_b": [("mc", "restore_b", "HH"), ("mc", "BR3", "HH"), ("m1", "HH", "restore_b", "BR3"),
                   ("mc", "BR3", "L"), ("mc", "BR4", "L"), ("m1", "L", "BR3", "BR4")],
-    "s1": [("mc", "s1", "T1"), ("mc", "s1m", "T1"), ("m1", "T1", "s1", "s1m"),
-           ("lih", "L", "SI", "s1m")],
-    "s2": [("mc", "s2a", "T1"), ("m1", "T1", "s2a", "XW"), ("v", "XW", "T1", "M"),
-           ("m1", "M", "XW", "s2b"), ("mc", "BR5", "M"), ("mc", "BR7", "M"), ("mc", "s2b", "M")],
+    "s1": [("mc", "s1", "HH"), ("mc", "SI", "HH"), ("mc", "s1m", "HH"), ("m1", "HH", "s1", "s1m")],
+    "s2": [("mc", "s2a", "T1"), ("m1", "T1", "s2a", "XB"), ("v", "BR5", "T1", "M"), ("mc", "BR5", "M"),
+           ("m1", "M", "BR5", "s2b"), ("mc", "BR7", "M"), ("mc", "s2b", "M")],
     "clkn": [("mc", "BR6", "L"), ("m1", "L", "BR6", "C1"), ("mc", "C1", "L"), ("mc", "C1", "H"),
              ("m1", "H", "C1", "clkn"), ("mc", "M1", "H"), ("mc", "M4", "H"), ("mc", "clkn", "H")],
-    "clkp": [("mc", "BR6", "H"), ("v", "BR6", "H", "HH"), ("m1", "HH", "BR6", "clkp"),
-             ("mc", "clkp", "HH"), ("mc", "clkp", "L"), ("m1", "L", "clkp", "M5"),
-             ("mc", "M1", "L"), ("mc", "M4", "L"), ("mc", "M5", "L")],
+    "clkp": [("mc", "BR6", "H"), ("m1", "H", "BR6", "clkp"), ("mc", "clkp", "H"),
+             ("mc", "clkp", "T1"), ("m1", "T1", "clkp", "M5"),
+             ("v", "M1", "T1", "L"), ("mc", "M1", "L"), ("v", "M4", "T1", "L"), ("mc", "M4", "L"),
+             ("v", "M5", "T1", "L"), ("mc", "M5", "L")],
     "m2": [("mc", "m2", "M"), ("mc", "M3", "M"), ("m1", "M", "m2", "M3")],
     "m1": [("mc", "M2", "HH"), ("mc", "m1", "HH"), ("m1", "HH", "M2", "m1")],
 }
@@ -289,7 +282,7 @@ PINS = {"SAVE": "BL5", "RESTORE": "BR1", "D": "M6", "CLK": "M7"}
 def build(draft=False):
     c = Cell()
     mag = c.mag
-    c.pos["XW"] = xw(c) - 0.075                # a point, stored as a gate's left edge
+    c.pos["XB"] = c.pos["BR5"]                 # BR5's riser, as a route point with a 0.07 um end
     # gate poly through the band, gate contacts and li1 stubs
     for g, pads in PADS.items():
         parts = {part for part, _ in pads}

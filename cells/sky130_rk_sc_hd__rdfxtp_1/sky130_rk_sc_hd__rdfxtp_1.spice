@@ -41,17 +41,17 @@ xmfp1 m1 clkn mfp VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 xmfp2 mfp m2 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 
 * slave: transparent while CLK is high (s1 = D, s2 = ~D); holds while CLK is low and RESTORE is low
-* (feedback stack, s1 to the rail: the RESTORE cut, the clocked device, the data device)
+* (feedback stack, s1 to the rail: the RESTORE cut, the data device, the clocked device)
 xstn m2 clkp s1 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 xstp m2 clkn s1 VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 xsin s2 s1 VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 xsip s2 s1 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 xsfn1 s1 restore_b sfn1 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-xsfn2 sfn1 clkn sfn2 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-xsfn3 sfn2 s2 VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+xsfn2 sfn1 s2 sfn2 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+xsfn3 sfn2 clkn VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 xsfp1 s1 RESTORE sfp1 VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
-xsfp2 sfp1 clkp sfp2 VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
-xsfp3 sfp2 s2 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+xsfp2 sfp1 s2 sfp2 VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+xsfp3 sfp2 clkp VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 
 * output: Q = ~s2
 xqn Q s2 VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
