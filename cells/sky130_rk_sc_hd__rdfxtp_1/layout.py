@@ -1,17 +1,22 @@
 """sky130_rk_sc_hd__rdfxtp_1: retention D flip-flop with a balloon latch on KAPWR.
 
-Four diffusion chains, left to right (n row under p row; a gate column is shared
-where the n and p devices take one net, split where they take two):
-  BL  slave inverter, save gate, balloon feedback, SAVE_B inverter
-  BR  RESTORE_B inverter, balloon inverter, restore gate, slave feedback, Q inverter
-  M   slave gate, master, D inverter, CLK inverter
-  C   second clock inverter
+Five diffusion chains, left to right (n row under p row; a gate column is shared
+where the n and p devices take one net, split where they take two), in SEQ:
+  BL5..BL2   SAVE_B inverter, balloon feedback, save gate (s2 to b)
+  BR2, BR1   balloon inverter, RESTORE_B inverter
+  BR3..BR7   restore gate (bb to s1), slave feedback, Q inverter
+  C1, SI     second clock inverter, slave inverter
+  M1..M7     slave gate, master, D inverter, CLK inverter
+The two KAPWR contacts (bl_k, br_k) sit in the first two chains, near the pin.
 Wiring: a drain whose n and p contacts share a column is one li1 strip through the
-band between the rows; gate contacts sit in the band at three heights (L, M, H) with
-an mcon to a met1 track at that height; long nets run on met1 tracks T1 to T4. Where a
-transmission gate and a clocked inverter share a column pair with crossed controls
-(save and restore), one control crosses in poly. KAPWR is the met2 pin on the first
-met2 track; a met1 bus under the VPWR rail takes it to the two KAPWR contacts.
+band between the rows; gate contacts sit in the band at fixed heights (PAD_Y) with an
+mcon to the met1 track at that height; nets run on five met1 tracks (TRACK: T1 over the
+nfet contacts, L, M, H, and HH under the KAPWR bus, which no HH contact may sit beside).
+Where a transmission gate and a clocked inverter share a column pair with crossed
+controls (SAVE, RESTORE and the master's clocks), one control crosses in poly (JOGS).
+KAPWR is the met2 pin on the first met2 track; a met1 bus under the VPWR rail takes it to
+the KAPWR contacts. The routes of every net are in ROUTES; spacings that the rules of
+place() do not cover are in EXTRA, each the least that Magic's DRC passes.
 
     python cells/sky130_rk_sc_hd__rdfxtp_1/layout.py OUTDIR   -> OUTDIR/NAME.mag
 """
