@@ -16,7 +16,7 @@ Where a transmission gate and a clocked inverter share a column pair with crosse
 controls (SAVE, RESTORE and the master's clocks), one control crosses in poly (JOGS).
 KAPWR is the met2 pin on the first met2 track; a met1 bus under the VPWR rail takes it to
 the KAPWR contacts. The routes of every net are in ROUTES; spacings that the rules of
-place() do not cover are in EXTRA, each the least that Magic's DRC passes.
+place() do not cover are in EXTRA, each the least, in 5 nm steps, that Magic's DRC passes.
 
     python cells/sky130_rk_sc_hd__rdfxtp_1/layout.py OUTDIR   -> OUTDIR/NAME.mag
 """
