@@ -55,6 +55,10 @@ c:s1m g:M1 c:m2 g:M2 c:m_v1 g:M3 - g:M4 c:m1 g:M5 c:dn g:M6 c:m_v2 g:M7 c:clkn
 WN = {"BR7": 0.65}
 WP = {"BR7": 1.0}
 STRIPS = "save_b b s2a bb2 restore_b bb s1 q clkp s2b s1m m2 m1 dn clkn".split()
+# a strip at a chain's end runs through the band this far outward (um, + is right), into
+# the break, so the gate beside it may stand closer; two across one break keep li.3
+OUT = {"s2a": 0.09, "bb2": -0.09, "restore_b": 0.09, "bb": -0.09, "q": 0.09, "clkp": -0.09,
+       "s2b": 0.09, "s1m": -0.09}
 # gate contacts: gate -> [(part, level)]; part n (the nfet's gate), p, or s (shared)
 PADS = {
     "BL5": [("s", "H")], "BL4": [("s", "M")], "BL3": [("n", "Lj"), ("p", "H")],
@@ -138,6 +142,16 @@ def has_li(g):
     return bool(PADS.get(g))
 
 
+def strip_gap(g, c):
+    """Least distance from gate g's centre to the centre of the contact column c beside
+    it: its contacts' li1 keeps li.3 from the strip in the band (0.34 um from the strip,
+    which OUT may move away), and a stub up to the HH track keeps li.3 corner to corner
+    from the contact's own li1 above the pfets (0.095 um lower: 0.315 um on the grid)."""
+    band = 0.34 - abs(OUT.get(c, 0.0))
+    own = 0.315 if STUBS.get(g, (0, 0))[1] > 1.94 else 0.215
+    return max(band, own)
+
+
 def place():
     """x of every item: licon columns and gate left edges, by the periphery rules and
     the band's: a gate contact's li1 keeps li.3 from a drain strip, neighbouring gates
@@ -151,7 +165,7 @@ def place():
             if prev == "g":
                 x += 0.055                      # licon.11
                 if name in STRIPS and has_li(last_gate):
-                    x = max(x, out[last_gate] + 0.075 + 0.34 - 0.085)
+                    x = max(x, out[last_gate] + 0.075 + strip_gap(last_gate, name) - 0.085)
             elif prev == "|":
                 x += 0.04 + 0.27 + 0.04         # licon.5a, difftap.3, licon.5a
             x = round(x + extra, 3)
@@ -162,7 +176,7 @@ def place():
         elif kind == "g":
             x += 0.055 if prev == "c" else 0.0
             if prev == "c" and last_c in STRIPS and has_li(name):
-                x = max(x, out[last_c] + 0.085 + 0.34 - 0.075)
+                x = max(x, out[last_c] + 0.085 + strip_gap(name, last_c) - 0.075)
             if last_gate is not None and prev != "|" and last_c != "|":
                 x = max(x, out[last_gate] + gate_pitch(last_gate, name))
             x = round(x + extra, 3)
@@ -194,7 +208,10 @@ class Cell:
 
     # x of a contact column's centre, or of a gate's centre
     def x(self, name):
-        return round(self.pos[name] + (0.085 if name in self.n.contacts else 0.075), 3)
+        """x of a gate's centre, or of a contact column's strip in the band (OUT)."""
+        if name in self.n.contacts:
+            return round(self.pos[name] + 0.085 + OUT.get(name, 0.0), 3)
+        return round(self.pos[name] + 0.075, 3)
 
     def rect(self, layer, x0, y0, x1, y1):
         self.mag.rect(layer, round(x0, 3), round(y0, 3), round(x1, 3), round(y1, 3))
