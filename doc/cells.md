@@ -6,7 +6,7 @@ at tt (1.80 V, 25 C) and ss (1.60 V, 100 C). Area and wiring capacitance are sig
 figures `CELL.area_um2` and `CELL.wiring_fF`; the rest are the benches' printed values
 (`build/signoff/rekeep/spec/BENCH/CORNER/run.log`). The other seven cells of the
 library are not drawn yet (`signoff/pending`). The figures of rdfxtp_1 (below) are from
-`signoff run signoff/rekeep.toml` on 2026-12-19 at the tree of commit de35f4b.
+`signoff run signoff/rekeep.toml` on 2026-12-19 at the tree of commit 55c28bb.
 
 ## sky130_rk_sc_hd__aotap_1: always-on well tap
 
@@ -67,7 +67,7 @@ threshold is 89 to 91 %, not the 95 % that `sleep_ack` should mean (issue 4, cas
 
 ## sky130_rk_sc_hd__rdfxtp_1: retention D flip-flop, balloon latch on KAPWR
 
-Figures: `signoff run signoff/rekeep.toml` on 2026-12-19 at the tree of commit de35f4b,
+Figures: `signoff run signoff/rekeep.toml` on 2026-12-19 at the tree of commit 55c28bb,
 on the netlist that `signoff extract` gives (c-only parasitics), models
 `libs.tech/combined/sky130.lib.spice`; benches `clkpin` (`benches/clkpin.sp`) and
 `rdfxtp1_retention` (`rekeep/retention.py`), run logs under
@@ -75,21 +75,21 @@ on the netlist that `signoff extract` gives (c-only parasitics), models
 
 | figure | tt (1.80 V, 25 C) | ss (1.60 V, 100 C) |
 |---|---|---|
-| size | 33 sites, 15.18 x 2.72 um, 41.29 um2 (`area_um2`) | |
-| beside the kit | 2.06 x dfxtp_1 (20.0 um2), 1.65 x dfrtp_1 (25.0 um2) | |
-| wiring capacitance (`wiring_fF`) | 23.61 fF | |
+| size | 32 sites, 14.72 x 2.72 um, 40.04 um2 (`area_um2`) | |
+| beside the kit | 2.00 x dfxtp_1 (20.0 um2), 1.60 x dfrtp_1 (25.0 um2) | |
+| wiring capacitance (`wiring_fF`) | 23.49 fF | |
 | devices | 40: 26 on VPWR (the flop), 14 on KAPWR (balloon, SAVE_B and RESTORE_B inverters) | |
 | CLK pin, charge over a rising / falling edge | 1.557 / 1.557 fF | 1.511 / 1.511 fF |
 | dfrtp_1's CLK pin, same bench | 2.071 / 2.071 fF | 2.027 / 2.027 fF |
 | `rdfxtp_over_dfrtp` (row `clk_pin_rdfxtp`, at most 1.0; B4's aim 0.9) | 0.752 | 0.745 |
-| CLK pin, small-signal AC at CLK = 0 V / vdd (second method) | 1.343 / 1.296 fF | 1.328 / 1.282 fF |
+| CLK pin, small-signal AC at CLK = 0 V / vdd (second method) | 1.343 / 1.297 fF | 1.328 / 1.282 fF |
 | charge over AC, the edge farther from 1 (row `clkpin_methods_agree`, 0.7 to 1.4) | 1.180 | 1.158 |
 | retained bits lost, P = 0 and P = 1 (`q_mismatches`, row `rdfxtp1_retained`) | 0 | 0 |
 | the same over 30 mismatch samples, fixed seeds (row `rdfxtp1_retained_mismatch`) | 0 in every sample | |
 | control copies (RESTORE low) that lost the bit (`lost_unrestored_pct`) | 100 % | 100 % |
 | VPWR pin at the end of sleep (`vpwr_asleep_pct`; source through 1 kohm) | 0.00081 % | 0.0010 % |
 | switched nets found by connectivity and scrambled (`scrambled_nets`) | 14 | 14 |
-| KAPWR current of one cell asleep (`kapwr_leak_asleep_pa`, DC point) | 67.9 pA (67.8 to 71.3 pA over the 30 samples) | 82.8 pA |
+| KAPWR current of one cell asleep (`kapwr_leak_asleep_pa`, DC point) | 67.9 pA (67.9 to 70.3 pA over the 30 samples) | 81.6 pA |
 | VPWR pin to 95 % after the source rises (`t_wake_ns`, bench's 10 ns ramp) | 9.55 ns | 9.55 ns |
 
 Circuit (`cells/sky130_rk_sc_hd__rdfxtp_1/sky130_rk_sc_hd__rdfxtp_1.spice`): a
@@ -118,13 +118,14 @@ VPWR and the scramble turned off, the cell kept its bit by leftover charge; with
 scramble it lost it). Switched nodes are set to a full rail, not to the
 0.4 to 0.5 V that leftover charge keeps (design review L1).
 
-Area. The plan's goal is at most 1.5 x dfxtp_1, 30.0 um2; the cell is 41.29 um2, 11.3
-um2 (38 %) over. Why: 40 devices against dfxtp_1's 24; a pfet row that carries both VPWR
+Area. The plan's goal is at most 1.5 x dfxtp_1, 30.0 um2; the cell is 40.04 um2, 10.0
+um2 (33 %) over. Why: 40 devices against dfxtp_1's 24; a pfet row that carries both VPWR
 and KAPWR sources and five drains that must end a chain, which split the diffusion into
 five chains (each break costs about 0.5 um); and the routing style of the generator
 (`cells/sky130_rk_sc_hd__rdfxtp_1/layout.py`): every n-to-p
 drain is one li1 strip through the band and every gate contact keeps 0.34 um from it
-(li.3), which widens about twenty gaps by 0.125 um; five met1 tracks in the band; the
+(li.3), which widens about twenty gaps by up to 0.125 um (a strip at a chain's end
+runs 0.09 um into the break to give back part of it); five met1 tracks in the band; the
 periphery rules throughout (no areaid.sc). The three crossed control pairs (SAVE /
 SAVE_B, RESTORE / RESTORE_B, and the master's clocks) cross in poly. Less width needs a
 denser router than this generator's fixed tracks.
