@@ -81,7 +81,7 @@ on the netlist that `signoff extract` gives (c-only parasitics), models
 | devices | 40: 26 on VPWR (the flop), 14 on KAPWR (balloon, SAVE_B and RESTORE_B inverters) | |
 | CLK pin, charge over a rising / falling edge | 1.557 / 1.557 fF | 1.511 / 1.511 fF |
 | dfrtp_1's CLK pin, same bench | 2.071 / 2.071 fF | 2.027 / 2.027 fF |
-| `rdfxtp_over_dfrtp` (row `clk_pin_rdfxtp`, at most 1.0; B4's aim 0.9) | 0.752 | 0.745 |
+| `rdfxtp_over_dfrtp` (row `clk_pin_rdfxtp`, at most 1.0; B4's aim 0.9) | 0.752 | 0.746 |
 | CLK pin, small-signal AC at CLK = 0 V / vdd (second method) | 1.343 / 1.297 fF | 1.328 / 1.282 fF |
 | charge over AC, the edge farther from 1 (row `clkpin_methods_agree`, 0.7 to 1.4) | 1.180 | 1.158 |
 | retained bits lost, P = 0 and P = 1 (`q_mismatches`, row `rdfxtp1_retained`) | 0 | 0 |

@@ -21,4 +21,4 @@ items they gate.
 | B1 | characterisation would cost about 210 CPU-minutes | Step 2 (one process a table, bisection in the deck's `.control` loop). |
 | B2 | the budget table assumes 8 cores | As O4. |
 | B3 | each planted fault repeats the slow chain | The fault `tap_well_on_vpwr` rebuilds only the cells' layouts (`make cells`, Magic only). The two faults of architecture section 8: step 4. |
-| B4 | the clock-pin target has no margin | rdfxtp_1's CLK inverter is n 0.42 / p 0.42 against dfrtp_1's n 0.42 / p 0.64. Bench `benches/clkpin.sp` (the extracted rdfxtp_1 and dfrtp_1 on one ramp): 0.752 of dfrtp_1's pin at tt and 0.745 at ss (row `clk_pin_rdfxtp`, at most 1.0; the aim 0.9 met), with an AC second method (row `clkpin_methods_agree`). Run: `signoff run signoff/rekeep.toml`, 2026-12-19, tree of commit 55c28bb. |
+| B4 | the clock-pin target has no margin | rdfxtp_1's CLK inverter is n 0.42 / p 0.42 against dfrtp_1's n 0.42 / p 0.64. Bench `benches/clkpin.sp` (the extracted rdfxtp_1 and dfrtp_1 on one ramp): 0.752 of dfrtp_1's pin at tt and 0.746 at ss (row `clk_pin_rdfxtp`, at most 1.0; the aim 0.9 met), with an AC second method (row `clkpin_methods_agree`). Run: `signoff run signoff/rekeep.toml`, 2026-12-19, tree of commit 55c28bb. |
