@@ -70,16 +70,40 @@ def flop():
 
 
 def test_pads_keep_li_spacing_from_drain_strips():
+    """Every gate contact's li1 keeps li.3 from the drain strip beside it in the band
+    (0.34 um centre to centre, the strip moved by OUT), and a contact stub up to the HH
+    track keeps 0.315 um from the strip's own contact column."""
     mod = flop()
     pos, items, _ = mod.place()
     order = [i for i in items if i[0] in "cg"]
+    checked = 0
     for k, it in enumerate(order):
         if it[0] != "c" or it[1] not in mod.STRIPS:
             continue
         xc = pos[it[1]] + 0.085
+        xband = xc + mod.OUT.get(it[1], 0.0)
         for nb in (order[k - 1] if k else None, order[k + 1] if k + 1 < len(order) else None):
             if nb and nb[0] == "g" and mod.PADS.get(nb[1]):
-                assert abs(pos[nb[1]] + 0.075 - xc) >= 0.34 - 1e-9, (it[1], nb[1])
+                xg = pos[nb[1]] + 0.075
+                assert abs(xg - xband) >= 0.34 - 1e-9, (it[1], nb[1])
+                if mod.STUBS.get(nb[1], (0, 0))[1] > 1.94:
+                    assert abs(xg - xc) >= 0.315 - 1e-9, (it[1], nb[1])
+                checked += 1
+    assert checked >= 20
+
+
+def test_out_moves_strips_away_from_their_gate():
+    """OUT only moves a strip outward, into a break, by at most 0.09 um, so two strips
+    across one break keep li.3."""
+    mod = flop()
+    pos, items, _ = mod.place()
+    order = [i for i in items if i[0] in "cg|"]
+    for k, it in enumerate(order):
+        if it[0] == "c" and it[1] in mod.OUT:
+            dx = mod.OUT[it[1]]
+            assert abs(dx) <= 0.09
+            outer = order[k + 1] if dx > 0 else order[k - 1]
+            assert outer[0] == "|", it[1]
 
 
 def test_gate_pitch_just_past_poly_spacing():
