@@ -393,7 +393,8 @@ def env(name: str) -> str:
     return value
 
 
-def run() -> dict[str, float]:
+def run() -> tuple[dict[str, float], tuple[str, float, float]]:
+    """The bench figures, and one device's delvto as each phase printed it (for the log)."""
     vdd = float(env("SIGNOFF_VDD"))
     out_dir = Path(env("SIGNOFF_DIR"))
     header = Path(env("SIGNOFF_HEADER")).resolve()
@@ -468,18 +469,15 @@ def run() -> dict[str, float]:
         table.append(f"{c.name},{c.p},{int(c.restored)},"
                      + ",".join(f"{per[c.name][key]:.4g}" for key in keys))
     (out_dir / "copies.csv").write_text("\n".join(table) + "\n")
-    # one device's mismatch as both phases printed it, for the log
-    figs["_dvt_first"] = (res.cell.fets[0].name, d1["dvt1_0"], d2["dvt1_0"])
-    return figs
+    return figs, (res.cell.fets[0].name, d1["dvt1_0"], d2["dvt1_0"])
 
 
 def main() -> int:
     try:
-        figs = run()
+        figs, (name, a, b) = run()
     except (BenchError, SwitchedError) as exc:
         print(f"error: {exc}", file=sys.stderr)
         return 1
-    name, a, b = figs.pop("_dvt_first")
     print(f"* delvto of x1.{name}: phase 1 {a:.6g} V, phase 2 {b:.6g} V", file=sys.stderr)
     for k in ("q_mismatches", "lost_unrestored_pct", "vpwr_asleep_pct", "vpwr_awake_pct",
               "scrambled_nets", "write_errors", "t_wake_ns", "kapwr_leak_asleep_pa",

@@ -123,3 +123,10 @@ def test_gate_pitch_just_past_poly_spacing():
     # an L contact beside a shared gate's full-height poly: 0.135 + 0.075 + 0.21
     mod.PADS["GB"] = [("s", "H")]
     assert mod.gate_pitch("GA", "GB") == pytest.approx(0.42)
+
+
+def test_unknown_seq_item_fails():
+    mod = flop()
+    mod.SEQ = mod.SEQ.replace("c:bl_k", "k:bl_k")
+    with pytest.raises(mod.LayoutError, match="unknown item 'k:bl_k'"):
+        mod.place()

@@ -177,7 +177,7 @@ def place():
             x += 0.055 if prev == "c" else 0.0
             if prev == "c" and last_c in STRIPS and has_li(name):
                 x = max(x, out[last_c] + 0.085 + strip_gap(name, last_c) - 0.075)
-            if last_gate is not None and prev != "|" and last_c != "|":
+            if last_gate is not None:            # reset at each break
                 x = max(x, out[last_gate] + gate_pitch(last_gate, name))
             x = round(x + extra, 3)
             out[name] = x
@@ -191,6 +191,8 @@ def place():
         elif kind == "|":
             items.append(("|",))
             prev, last_gate = "|", None
+        else:
+            raise LayoutError(f"{NAME}: unknown item {tok!r} in SEQ")
     x += 0.04
     return out, items, round(x, 3)
 
