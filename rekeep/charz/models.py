@@ -1,0 +1,82 @@
+"""What each cell's Liberty states by design rather than by measurement: its function,
+supplies and power-gating role (architecture 1.3, 2.2; design review O5). The Liberty
+writer (rekeep/charz/liberty.py) adds the characteriser's tables to these."""
+import dataclasses
+
+
+@dataclasses.dataclass
+class Model:
+    name: str
+    pg_pins: list            # (name, pg_type, extra lines...)
+    pins: dict               # pin -> Liberty lines (direction, function, ...), in order
+    attributes: list = dataclasses.field(default_factory=list)
+    storage: list = dataclasses.field(default_factory=list)
+    related: dict = dataclasses.field(default_factory=dict)   # constrained pin -> its clock
+
+
+def _rails(power="VPWR"):
+    return [f'related_power_pin : "{power}";', 'related_ground_pin : "VGND";']
+
+
+WELLS = [("VPB", "nwell", 'physical_connection : "device_layer";'),
+         ("VNB", "pwell", 'physical_connection : "device_layer";')]
+
+# The retention flop's two states: IQ, the flop (on VPWR), and IB, the balloon (on KAPWR).
+# A rising CLK takes D while SAVE and RESTORE are low; SAVE (CLK low) copies IQ into IB;
+# RESTORE (CLK low) drives IB into IQ. The rows the protocol forbids (CLK high or rising
+# with SAVE or RESTORE high, SAVE with RESTORE) give X; signoff's legal keeps the logic
+# check to the protocol (signoff/rekeep.toml). The rows do not overlap.
+RDFXTP_TABLE = [
+    "R  L  L  L : -  - : L  N",
+    "R  H  L  L : -  - : H  N",
+    "~R -  L  L : -  - : N  N",
+    "L  -  H  L : L  - : N  L",
+    "L  -  H  L : H  - : N  H",
+    "L  -  L  H : -  L : L  N",
+    "L  -  L  H : -  H : H  N",
+    "H  -  H  L : -  - : X  X",
+    "H  -  L  H : -  - : X  X",
+    "-  -  H  H : -  - : X  X",
+]
+
+RDFXTP_1 = Model(
+    name="sky130_rk_sc_hd__rdfxtp_1",
+    attributes=['cell_footprint : "sky130_rk_sc_hd__rdfxtp";', 'retention_cell : "rdfxtp";'],
+    pg_pins=[("KAPWR", "backup_power"), ("VGND", "primary_ground", 'related_bias_pin : "VNB";'),
+             ("VPWR", "primary_power", 'related_bias_pin : "VPB";'), *WELLS],
+    storage=['statetable ("CLK D SAVE RESTORE", "IQ IB") {',
+             '    table : "' + ", \\\n             ".join(RDFXTP_TABLE) + '";',
+             '}'],
+    pins={
+        "CLK": ['direction : "input";', 'clock : "true";', *_rails()],
+        "D": ['direction : "input";', *_rails()],
+        "SAVE": ['direction : "input";', 'retention_pin (save, "0");', *_rails("KAPWR")],
+        "RESTORE": ['direction : "input";', 'retention_pin (restore, "0");', *_rails("KAPWR")],
+        "Q": ['direction : "output";', 'state_function : "IQ";', 'power_down_function : "(!VPWR + VGND)";', *_rails()],
+    },
+    related={"D": "CLK", "CLK": "CLK"},
+)
+
+HDRSW_1 = Model(
+    name="sky130_rk_sc_hd__hdrsw_1",
+    attributes=['cell_footprint : "sky130_rk_sc_hd__hdrsw";', 'switch_cell_type : coarse_grain;'],
+    pg_pins=[("KAPWR", "backup_power", 'direction : "input";'),
+             ("VIRTPWR", "internal_power", 'direction : "output";', 'switch_function : "SLEEP";',
+              'pg_function : "KAPWR";'),
+             ("VGND", "primary_ground", 'related_bias_pin : "VNB";'),
+             ("VPWR", "primary_power", 'related_bias_pin : "VPB";'), *WELLS],
+    pins={
+        "SLEEP": ['direction : "input";', 'switch_pin : true;', *_rails("KAPWR")],
+        "SLEEPOUT": ['direction : "output";', 'function : "SLEEP";', 'power_down_function : "(!KAPWR + VGND)";',
+                     *_rails("KAPWR")],
+    },
+)
+
+AOTAP_1 = Model(
+    name="sky130_rk_sc_hd__aotap_1",
+    attributes=['cell_footprint : "sky130_rk_sc_hd__aotap";', 'always_on : true;'],
+    pg_pins=[("KAPWR", "backup_power"), ("VGND", "primary_ground"), ("VPWR", "primary_power")],
+    pins={},
+)
+
+MODELS = {model.name: model for model in (RDFXTP_1, HDRSW_1, AOTAP_1)}

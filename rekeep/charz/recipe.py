@@ -1,0 +1,235 @@
+"""What the characteriser is told about a cell: its pins, supplies, and the input sequences
+that set up and make each measured edge (architecture 2.2).
+
+A sequence is a string of steps separated by ';'. The first step gives every input's level
+at t = 0; each later step changes some inputs at the start of its slot. A step written
+with a leading '*' is measured: its edges take the table's slew (the deck's parameter
+`sl`). A step written with a leading '~' is placed by a bisection: its edge lies `g`
+(a deck parameter) before the next measured step (a setup) or after the last one (a hold
+or a pulse's second edge), with slew `gs`; it takes no slot of its own. A measured step's
+slot, and the slot before it, are the cell's `settle` long; the other slots `QUICK_SLOT`.
+
+    "CLK=0 D=0; CLK=1; CLK=0; D=1; *CLK=1; CLK=0; D=0; *CLK=1"   CLK to Q, Q rise then fall
+    "CLK=0 D=0; CLK=1; CLK=0; ~D=1; *CLK=1"                      setup of D rising
+"""
+from __future__ import annotations
+
+import dataclasses
+import re
+
+QUICK_SLEW = 50e-12   # 20-80 % time of every edge that only leads up to a measurement, s
+QUICK_SLOT = 2e-9     # slot of a step that is not measured, s
+SHIFT = 7e-12         # copies with their own sources start this much apart, s
+START = 2e-9          # time of the first step's edges, s (a measured one's window opens MARGIN before)
+RAMP = 1 / 0.6        # full ramp over 20-80 % time: thresholds 20 and 80 % (the kit's)
+# ... written in decks as a division, so that ramps end where other edges computed alike end
+HALF = "/1.2"
+
+# The kit's input slews for its 7 x 7 tables (sky130_fd_sc_hd, index_1), ns; the
+# constraint grid is the kit's 3 x 3 (vio_3_3_1).
+SLEWS = (0.01e-9, 0.0230506e-9, 0.0531329e-9, 0.122474e-9, 0.282311e-9, 0.650743e-9, 1.5e-9)
+CONSTRAINT_SLEWS = (0.01e-9, 0.5e-9, 1.5e-9)
+LIGHTEST = 0.0005e-12    # first load of every 7-load grid (the kit's), F
+MAX_TRANSITION = 1.5e-9  # the output slew that sets max_capacitance (the kit's default_max_transition), s
+
+
+class RecipeError(ValueError):
+    pass
+
+
+@dataclasses.dataclass(frozen=True)
+class Step:
+    levels: dict          # pin -> 0 or 1, the inputs that change (all of them in the first step)
+    kind: str = "plain"   # plain, measured ('*') or placed ('~')
+
+    @property
+    def measured(self):
+        return self.kind == "measured"
+
+
+def steps(text: str, inputs: list[str]) -> list[Step]:
+    """The steps of a sequence; every input must be set in the first."""
+    found, levels = [], {}
+    for at, part in enumerate(text.split(";")):
+        part = part.strip()
+        kind = {"*": "measured", "~": "placed"}.get(part[:1], "plain")
+        words = part.lstrip("*~").split()
+        if not words:
+            raise RecipeError(f"empty step {at} in {text!r}")
+        step = {}
+        for word in words:
+            match = re.fullmatch(r"(\w+)=([01])", word)
+            if not match or match[1] not in inputs:
+                raise RecipeError(f"step {at} of {text!r}: {word!r} is not PIN=0|1 for a pin of {inputs}")
+            step[match[1]] = int(match[2])
+        if at == 0 and (set(step) != set(inputs) or kind != "plain"):
+            raise RecipeError(f"the first step of {text!r} sets {sorted(step)}, not every input {inputs}, or is marked")
+        if at and all(levels[pin] == level for pin, level in step.items()):
+            raise RecipeError(f"step {at} of {text!r} changes nothing")
+        if kind == "placed" and len(step) != 1:
+            raise RecipeError(f"step {at} of {text!r}: a placed step moves one pin")
+        levels |= step
+        found.append(Step(step, kind))
+    placed = [at for at, step in enumerate(found) if step.kind == "placed"]
+    if len(placed) > 1:
+        raise RecipeError(f"{text!r} places more than one step")
+    for at in placed:
+        before, after = found[at - 1].measured, at + 1 < len(found) and found[at + 1].measured
+        if not (before or after):
+            raise RecipeError(f"{text!r}: a placed step must lie next to a measured one")
+    return found
+
+
+def times(seq: list[Step], settle: float, shift: float = 0.0) -> list[float]:
+    """The time of each step's edges (their 50 % points, a placed step's at g = 0); the
+    first step's levels hold from 0. Copies with their own sources are shifted apart, so
+    that no two edges end a hair apart (ngspice then shrinks its step to nothing)."""
+    found, now = [0.0], START + shift
+    for at, step in enumerate(seq[1:], 1):
+        if step.kind == "placed":
+            found.append(None)
+            continue
+        found.append(now)
+        following = next((other for other in seq[at + 1:] if other.kind != "placed"), None)
+        long = step.measured or (following is not None and following.measured)
+        now += settle if long else QUICK_SLOT
+    for at, step in enumerate(seq):
+        if step.kind == "placed":
+            after = at + 1 < len(seq) and seq[at + 1].measured
+            found[at] = found[at + 1] if after else found[at - 1]
+    return found
+
+
+def placed_sign(seq: list[Step]) -> int:
+    """-1 where the placed step comes before its measured step (a setup), +1 after it."""
+    for at, step in enumerate(seq):
+        if step.kind == "placed":
+            return -1 if at + 1 < len(seq) and seq[at + 1].measured else 1
+    raise RecipeError("the sequence places no step")
+
+
+def end(seq: list[Step], settle: float, shift: float = 0.0) -> float:
+    """When the last slot ends."""
+    last = max(at for at, step in enumerate(seq) if step.kind != "placed")
+    return times(seq, settle, shift)[last] + (settle if seq[last].measured else QUICK_SLOT)
+
+
+def pwl(seq: list[Step], pin: str, settle: float, high: str = "vdd", slew: str = "sl",
+        gap: str = "g", gslew: str = "gs", shift: float = 0.0) -> str:
+    """An ngspice pwl() for one input: straight ramps whose 50 % points are the steps'
+    times. A measured edge lasts {slew} * RAMP, a placed one {gslew} * RAMP at {gap} from
+    its measured step, the others QUICK_SLEW * RAMP. A pulse (a measured edge and a placed
+    one on the same pin, {gap} apart) may be shorter than its ramps: it is then the sum of
+    the two ramps, which falls short of the rail, as a driver that is cut short."""
+    at_times, sign = times(seq, settle, shift), None
+    level, points = seq[0].levels[pin], []
+    points.append(("0", str(level)))
+    at = 1
+    while at < len(seq):
+        step, when = seq[at], at_times[at]
+        if pin not in step.levels or step.levels[pin] == level:
+            at += 1
+            continue
+        new = step.levels[pin]
+        pair = at + 1 < len(seq) and seq[at + 1].kind == "placed" and pin in seq[at + 1].levels
+        if step.measured and pair:
+            # a pulse: up at `when`, back at `when + gap`, both edges with slew {slew}
+            # min and max as sums, so that the same text serves a .param and a .control let
+            r, lo = f"({slew}/0.6)", f"{when:.6g}-{slew}{HALF}"
+            least, most = (f"(({gap}+{r}{sign}abs({gap}-{r}))/2)" for sign in ("-", "+"))
+            share = f"{least}/{r}"
+            peak = f"{share}" if new else f"1-{share}"
+            points += [(lo, str(level)), (f"{lo}+{least}", peak),
+                       (f"{lo}+{most}+1e-14", peak), (f"{when:.6g}+{gap}+{r}/2", str(level))]
+            at += 2
+            continue
+        if step.kind == "placed":
+            sign = placed_sign(seq)
+            centre = f"{when:.6g}{'-' if sign < 0 else '+'}{gap}"
+            half = f"{gslew}{HALF}"
+        elif step.measured:
+            centre, half = f"{when:.6g}", f"{slew}{HALF}"
+        else:
+            centre, half = f"{when:.6g}", f"{QUICK_SLEW * RAMP / 2:.6g}"
+        points += [(f"{centre}-{half}", str(level)), (f"{centre}+{half}", str(new))]
+        level = new
+        at += 1
+    return "pwl(" + " ".join(f"{{{t}}} {{({v})*{high}}}" for t, v in points) + ")"
+
+
+@dataclasses.dataclass
+class Arc:
+    """A delay arc: related pin to output pin. seq has one measured step per edge in
+    `edges` ('rise' or 'fall' of the output, in the order of the measured steps). An edge
+    named twice is made from two side states (other inputs at other levels); the tables
+    keep the slower (decks.worst)."""
+    related: str
+    pin: str
+    kind: str                 # combinational, rising_edge
+    sense: str                # positive_unate, negative_unate, non_unate
+    seq: str
+    edges: tuple = ("rise", "fall")
+    probe: bool = False       # this arc's deck finds the output's max_capacitance and load grid
+
+
+@dataclasses.dataclass
+class Constraint:
+    """Setup and hold of `pin` to the rising edge of `related`, by bisection. `seq` sets
+    the other inputs and ends in the measured clock edge after a prelude; `pin`'s own
+    levels in it are not used: the deck drives `pin` in each of the four cases
+    (decks.CASES), changing it with the prelude's last step and at the placed edge."""
+    pin: str
+    related: str
+    output: str
+    seq: str
+
+
+@dataclasses.dataclass
+class Pulse:
+    """Minimum pulse width of `pin`, high ('rise') and low ('fall'), by bisection. cases:
+    (edge, seq, the output's level after the pulse); the measured step is the pulse's first
+    edge. An edge with several cases (the output moving either way) takes the longest."""
+    pin: str
+    output: str
+    cases: list
+
+
+@dataclasses.dataclass
+class Quiet:
+    """An input that toggles with the outputs standing still: its capacitance and internal
+    energy. seq is a fragment of one sequence that runs the cell's quiet toggles one after
+    another on one copy (the first fragment sets every input; each later one goes on from
+    where the last left off); it has two measured steps, the input's two edges."""
+    pin: str
+    seq: str
+    when: str = ""            # Liberty's when for this energy, "" for none
+
+
+@dataclasses.dataclass
+class Cell:
+    name: str
+    inputs: dict              # pin -> related power port
+    outputs: dict             # pin -> related power port
+    supplies: dict            # port -> "vdd", "0" or "open"
+    arcs: list
+    quiet: list
+    leakage: dict             # Liberty when -> seq (the state at its end)
+    constraints: list = dataclasses.field(default_factory=list)
+    pulses: list = dataclasses.field(default_factory=list)
+    settle: float = 10e-9     # slot of a measured step, s
+    clock: tuple = ()         # input pins that are clocks
+
+    def check(self):
+        names = list(self.inputs)
+        for arc in self.arcs:
+            seq = steps(arc.seq, names)
+            if sum(step.measured for step in seq) != len(arc.edges):
+                raise RecipeError(f"{self.name} {arc.related}->{arc.pin}: {len(arc.edges)} edges, "
+                                  f"{sum(step.measured for step in seq)} measured steps")
+        if self.quiet:
+            seq = steps("; ".join(quiet.seq for quiet in self.quiet), names)
+            if sum(step.measured for step in seq) != 2 * len(self.quiet):
+                raise RecipeError(f"{self.name}: each quiet fragment has two measured steps")
+        for when, seq in self.leakage.items():
+            steps(seq, names)
+        return self
