@@ -1,0 +1,11 @@
+// specify_gate: test cell of tests/test_charz_specify.py, X = (A & !B) ^ C (one arc of each sense).
+`timescale 1ns / 1ps
+`default_nettype none
+module specify_gate (A, B, C, X);
+  input  A;
+  input  B;
+  input  C;
+  output X;
+  assign X = (A & !B) ^ C;
+endmodule
+`default_nettype wire
