@@ -87,3 +87,27 @@ slice-merge:
 # The picture of the routed block in doc/block.md (committed; remade by hand after a change).
 picture: build/block/6_final.gds
 	$(PYTHON) -m rekeep.block.picture build/block/6_final.gds doc/block.png --size 900
+
+# make timing: the block's static timing at both corners (issue item 7), not in make all yet.
+# OpenRCX parasitics of the routed block (block/extract.tcl), then OpenSTA in OpenROAD
+# (block/sta.tcl) with the kit's and rekeep's Liberty of each corner and block/cfgbank.sdc.
+# RK_LIB is where rekeep's Liberty is read from (lib/, committed). A static pattern rule, so
+# that a missing Liberty file stops make rather than leaving an old report standing.
+CORNERS   := tt_025C_1v80 ss_100C_1v60
+RK_LIB    ?= lib
+RCX_RULES := $(FLOW_HOME)/platforms/sky130hd/rcx_patterns.rules
+.PHONY: timing
+timing: $(CORNERS:%=build/block/timing_%.txt)
+	@for c in $(CORNERS); do echo "$$c:"; grep -E '^(period_ns|setup_wns_ns|hold_wns_ns) = ' build/block/timing_$$c.txt \
+	   || { echo "error: no figures in build/block/timing_$$c.txt"; exit 1; }; done
+	@echo "CPU time of each step (build/block/cpu.txt):" && cat build/block/cpu.txt
+
+build/block/6_final.spef: build/block/6_final.odb block/extract.tcl $(RCX_RULES)
+	$(call step,block,extract) env $(call params,block) RCX_RULES=$(RCX_RULES) \
+	  openroad -exit -no_init block/extract.tcl > build/block/6_extract.log 2>&1 || { tail -20 build/block/6_extract.log; exit 1; }
+
+$(CORNERS:%=build/block/timing_%.txt): build/block/timing_%.txt: build/block/6_final.odb build/block/6_final.spef block/cfgbank.sdc block/sta.tcl \
+    $(KIT_SC)/lib/sky130_fd_sc_hd__%.lib $(RK_LIB)/sky130_rk_sc_hd__%.lib
+	$(call step,block,sta $*) env $(call params,block) CORNER=$* SDC=block/cfgbank.sdc OUT=$@ \
+	  LIBERTY="$(KIT_SC)/lib/sky130_fd_sc_hd__$*.lib $(RK_LIB)/sky130_rk_sc_hd__$*.lib" \
+	  openroad -exit -no_init block/sta.tcl > build/block/timing_$*.log 2>&1 || { tail -20 build/block/timing_$*.log; exit 1; }

@@ -140,6 +140,61 @@ router had dropped an mcon on rdfxtp_1's SAVE li1 next to the cell's own mcon, w
 LEF does not show. A signal pin that reaches met1 is now given on met1 alone, its li1
 under OBS, as the kit's LEF gives dfrtp_1's RESET_B (`rekeep/layout/lefpins.py`).
 
+## Timing
+
+`make timing` (in `make all`) times the routed block at both corners; OpenRCX and OpenSTA
+run inside OpenROAD 26Q2 on the 2 threads that the Makefile states.
+
+- Parasitics (`block/extract.tcl`): `extract_parasitics` on `6_final.odb` with the sky130hd
+  platform's `rcx_patterns.rules`, written to `build/block/6_final.spef`: the block's 91
+  signal nets, coupling under 0.1 fF grounded. The platform has one rules file, one
+  process corner, so both timing corners read the same SPEF.
+- Liberty: the kit's `sky130_fd_sc_hd__CORNER.lib` and rekeep's
+  `lib/sky130_rk_sc_hd__CORNER.lib`, at tt_025C_1v80 (tt, 1.80 V, 25 C) and ss_100C_1v60
+  (ss, 1.60 V, 100 C). The 148 fill cells have neither Liberty nor a signal pin and are
+  left out; every other instance is timed.
+- Constraints (`block/cfgbank.sdc`): clk at 10 ns (100 MHz), a period chosen for the
+  register bus that writes the bank, as architecture section 5 states none; propagated
+  from the pin straight to the 32 flops, as there is no clock tree before step 6;
+  uncertainty 0.25 ns setup, 0.05 ns hold. Every other port has an input or output
+  delay of 30 % of the period (3 ns), save, restore and sleep included, as the always-on
+  controller outside drives them on clk. Inputs are driven by a kit buf_2, clk by a kit clkbuf_4; every
+  output drives 5 fF. sleep to sleep_ack is a false path (a handshake that the
+  controller waits for over many cycles); its delay is reported on its own.
+- `block/sta.tcl` fails when an instance with signal pins has no Liberty cell or pin,
+  when a driver has no parasitics from the SPEF (the kit's Liberty would otherwise fall
+  back on its wire-load model without a word), or when `check_setup` finds an
+  unconstrained endpoint, a port without a delay, an unclocked flop or a loop. It
+  writes `build/block/timing_CORNER.txt`: the figures, then the worst setup and hold
+  paths and every violated check.
+
+Figures from `make timing` on the working tree of issue 8 (2026-12-20, the committed
+`lib/` of that issue; `build/block/timing_CORNER.txt`):
+
+| figure | tt_025C_1v80 | ss_100C_1v60 |
+|---|---|---|
+| worst setup slack | 2.758 ns | 2.044 ns |
+| worst hold slack | 0.749 ns | 1.361 ns |
+| endpoints timed, setup / hold | 64 / 64 | 64 / 64 |
+| minimum pulse width slack on CLK | 4.559 ns | 4.318 ns |
+| clock arrival at the flops, first to last | 0.164 to 0.167 ns | 0.261 to 0.264 ns |
+| max slew / max capacitance violations | 0 / 0 | 9 / 1 |
+| sleep to sleep_ack, rise / fall | 1.495 / 18.203 ns | 2.331 / 34.945 ns |
+
+- The worst setup path at both corners runs from the `restore` port through a flop's
+  RESTORE to Q (rekeep's combinational RESTORE to Q arc, 0.565 ns at tt) to its `cfg`
+  output: 3 ns of input delay, 3 ns of output delay.
+- The worst hold path is a flop's Q through its mux2_1 back to its own D.
+- At ss, the kit's nor3b_1 `_04_`, driven from `we`, drives the 8 mux2_1 select pins: 33 fF
+  against its 27 fF limit, a 1.687 ns slew against 1.469 ns; the 9 slew violations are
+  its output and those 8 pins. The flow has no resizer (design review), so nothing
+  mends it; rekeep's cells are on no violating net.
+- sleep to sleep_ack falls through the 8 hdrsw_1 of the chain, each SLEEP to SLEEPOUT
+  fall (2.3 ns at tt, at the Liberty's load) being the header's own detector; the
+  domain's rail is the sleep bench's (step 5).
+
+CPU time: extraction 0.3 s, STA 1.4 s at tt and 1.3 s at ss (`build/block/cpu.txt`, same run).
+
 ## Second methods
 
 - Utilisation: 68.8 % from the DEF and the LEF sizes; OpenROAD's `report_design_area`
@@ -148,10 +203,12 @@ under OBS, as the kit's LEF gives dfrtp_1's RESET_B (`rekeep/layout/lefpins.py`)
   OpenROAD's `report_wire_length -detailed_route` on the same database: 560.6 + 941.9 +
   1262.2 = 2764.7 um (met3 differs by 7 um, the segments that end on a block pin).
   Both read on the CI run's `build/block/6_final.odb`.
+- Timing: OpenSTA alone (`sta`, 3.1.0) on `6_final.v` with the same SPEF, SDC and
+  Liberty (it black-boxes the fill cells): worst setup slack 2.758 ns at tt and 2.044 ns
+  at ss, as above (same run); hold was not compared.
 
 ## Not done here
 
-- Timing: no Liberty for rekeep's cells yet, so no OpenSTA run (issue 8, step 4).
 - The sleep bench on the extracted slice (step 5): the slice's `signoff extract`
   netlist exists (pex) but no bench reads it yet.
 - Antennas and density are not checked (signoff's routed check leaves them out).
