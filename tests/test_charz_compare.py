@@ -290,6 +290,11 @@ def drop(data, *keys):
     (lambda d: d["arcs"].append(copy.deepcopy(d["arcs"][1])), "2 arcs CLK to Q \\(rising_edge\\), expected one"),
 ])
 def test_missing_key_fails(tmp_path, edit, message):
+    fails_after(tmp_path, edit, message)
+
+
+def fails_after(tmp_path, edit, message):
+    """The rdfxtp_1 case, edited, must fail with the message."""
     data = json.loads(RDFXTP.read_text())
     edit(data)
     path = tmp_path / "edited.json"
@@ -330,12 +335,7 @@ def test_garbled_json_fails(tmp_path):
     (lambda d: d.__setitem__("arcs", {"CLK": 1}), "arcs: expected a list of objects"),
 ])
 def test_garbled_table_fails(tmp_path, edit, message):
-    data = json.loads(RDFXTP.read_text())
-    edit(data)
-    path = tmp_path / "edited.json"
-    path.write_text(json.dumps(data))
-    with pytest.raises(CompareError, match=message):
-        compare.bench_figures(path, "test")
+    fails_after(tmp_path, edit, message)
 
 
 @pytest.mark.parametrize("old, new, message", [
