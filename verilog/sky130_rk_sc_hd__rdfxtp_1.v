@@ -55,9 +55,9 @@ module sky130_rk_sc_hd__rdfxtp_1 (CLK, D, SAVE, RESTORE, KAPWR, VGND, VNB, VPB, 
   specify
     (posedge CLK => (Q : D)) = (0.593, 0.576);  // rising_edge cell_rise, rising_edge cell_fall of CLK->Q at CLK slew 0.05313 ns, Q load 0.008386 pF
     (RESTORE => Q) = (0.413, 0.350);  // combinational cell_rise, combinational cell_fall of RESTORE->Q at RESTORE slew 0.05313 ns, Q load 0.008386 pF
-    $setuphold(posedge CLK, D, 0.301, -0.113);  // setup_rising fall_constraint, hold_rising rise_constraint of CLK->D (each the larger of rise and fall) at CLK slew 0.01 ns, D slew 0.5 ns
-    $width(posedge CLK, 0.319);  // min_pulse_width rise_constraint on CLK at CLK slew 0.01 ns
-    $width(negedge CLK, 0.293);  // min_pulse_width fall_constraint on CLK at CLK slew 0.01 ns
+    $setuphold(posedge CLK, D, 0.321, -0.131);  // setup_rising fall_constraint, hold_rising rise_constraint of CLK->D (each the larger of rise and fall) at CLK slew 0.01 ns, D slew 0.5 ns
+    $width(posedge CLK, 0.316);  // min_pulse_width rise_constraint on CLK at CLK slew 0.01 ns
+    $width(negedge CLK, 0.290);  // min_pulse_width fall_constraint on CLK at CLK slew 0.01 ns
   endspecify
 endmodule
 `default_nettype wire

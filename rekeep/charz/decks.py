@@ -34,11 +34,13 @@ MODELS = "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice"   # the library
 # reltol 3e-3 against 1e-3 (rdfxtp_1, tt, CLK to Q, one run of this issue): delay 0.3 ps
 # and energy 0.35 % apart, 30 % less CPU; 1e-2 moved the delay by 19 ps (2.7 %)
 OPTIONS = "method=gear reltol=3e-3 chgtol=1e-16 abstol=1e-13"
-# A delay deck's tables are compared within 5 %: ngspice's default trtol (7) lets the step
-# grow past a fast output edge, whose crossings then come from a straight line between far
-# points (hdrsw_1, tt, 0.65 ns input slew, 3.3 fF: slew 132 ps against 75 ps at trtol 0.15,
-# as signoff runs); trtol 0.5 gave 76 ps for 2.3 times the CPU. Bisections compare a delay
-# with a reference taken alike, and integrals and operating points need no such step.
+# Decks that time an edge take trtol 0.5: ngspice's default (7) lets the step grow past a
+# fast output edge, whose crossings then come from a straight line between far points
+# (hdrsw_1, tt, 0.65 ns input slew, 3.3 fF: slew 132 ps against 75 ps at trtol 0.15, as
+# signoff runs); trtol 0.5 gave 76 ps for 2.3 times the CPU. A bisection's pass or fail
+# rests on such a crossing too: at trtol 7 the kit's dfxtp_1 gave setup tables with
+# entries 0.4 to 1.6 ns off their neighbours (tt, CLK slew 0.5 and 1.5 ns), at 0.5 none
+# (1.8 times the CPU; this issue). Integrals and operating points need no such step.
 DELAY_OPTIONS = OPTIONS + " trtol=0.5"
 DELAY_TMAX = "1n"   # trtol sets the step at an edge; between edges nothing moves
 TSTEP, TMAX = "20p", "200p"
@@ -377,7 +379,7 @@ class ConstraintDeck(Deck):
                     pin=con.pin, related=con.related, output=con.output, steps=BISECT_STEPS, mid=si(self.mid),
                     pushout=PUSHOUT, models=models(), section=self.corner.section, netlist=self.netlist.resolve(),
                     temp=si(self.corner.temp), vdd=si(self.corner.vdd), slew0=si(CONSTRAINT_SLEWS[0]),
-                    circuit="\n".join(circuit), options=OPTIONS, nslews=len(CONSTRAINT_SLEWS),
+                    circuit="\n".join(circuit), options=DELAY_OPTIONS, nslews=len(CONSTRAINT_SLEWS),
                     slews="\n".join(f"let slews[{k}] = {si(s)}" for k, s in enumerate(CONSTRAINT_SLEWS)),
                     cases="\n".join(cases), stride_k=len(CASES) * len(CONSTRAINT_SLEWS), node=out,
                     points="\n".join(made + first), clock="\n".join(clock), data="\n".join(data),
@@ -478,7 +480,7 @@ class PulseDeck(Deck):
                     pin=first_pulse.pin, steps=BISECT_STEPS, mid=si(self.mid), pushout=PUSHOUT,
                     models=models(), section=self.corner.section, netlist=self.netlist.resolve(),
                     temp=si(self.corner.temp), vdd=si(self.corner.vdd), slew0=si(CONSTRAINT_SLEWS[0]), far=si(farther),
-                    circuit="\n".join(circuit), options=OPTIONS, nslews=len(CONSTRAINT_SLEWS),
+                    circuit="\n".join(circuit), options=DELAY_OPTIONS, nslews=len(CONSTRAINT_SLEWS),
                     slews="\n".join(f"let slews[{k}] = {si(s)}" for k, s in enumerate(CONSTRAINT_SLEWS)),
                     points="\n".join(made), cases="\n".join(blocks))
 

@@ -52,11 +52,13 @@ Definitions, each as the kit states its own where the kit states one:
   CLK, D and Q with SAVE and RESTORE low; hdrsw_1: SLEEP and !SLEEP);
   `cell_leakage_power` their mean.
 
-ngspice options (`rekeep/charz/decks.py`): gear, reltol 3e-3, chgtol 1e-16; the delay
-decks add trtol 0.5. Measured in this issue on hdrsw_1 at tt, 0.65 ns slew, 3.3 fF: the
-default trtol (7) gave a rise slew of 132 ps against 75 ps at trtol 0.15 (signoff's), and
-0.5 gave 76 ps for 2.3 times the CPU. reltol 3e-3 against 1e-3 moved rdfxtp_1's CLK to Q
-by 0.3 ps. ngspice 45's KLU solver ran a flop's transient 18 times slower than its
+ngspice options (`rekeep/charz/decks.py`): gear, reltol 3e-3, chgtol 1e-16; the delay,
+constraint and pulse decks add trtol 0.5. Measured in this issue on hdrsw_1 at tt, 0.65 ns
+slew, 3.3 fF: the default trtol (7) gave a rise slew of 132 ps against 75 ps at trtol 0.15
+(signoff's), and 0.5 gave 76 ps for 2.3 times the CPU. At trtol 7 the kit's dfxtp_1 also
+gave setup and hold entries 0.4 to 1.6 ns off their neighbours (tt, CLK slew 0.5 and
+1.5 ns), at 0.5 none, for 1.8 times the CPU. reltol 3e-3 against 1e-3 moved rdfxtp_1's CLK
+to Q by 0.3 ps. ngspice 45's KLU solver ran a flop's transient 18 times slower than its
 default one, so no deck uses it. Bisection and pulse decks set their sources with `alter`
 of the pwl, which needs no `reset` (0.25 s a step against 0.13 s for the transient).
 
@@ -84,17 +86,18 @@ OpenSTA 3.1.0 and Yosys read both files with no warning (signoff's liberty check
 
 ## Figures
 
-From `make lib` on the working tree of this issue (2026-12-20; `build/charz/`); signoff's
-logic, liberty and arcs pass for rdfxtp_1 and hdrsw_1 at both corners on these files.
+From `make lib` on the working tree of this issue (2026-12-20, the `lib/` committed with
+this page; `build/charz/`); signoff's logic, liberty and arcs pass for rdfxtp_1 and
+hdrsw_1 at both corners on these files.
 Delays at input slew 0.053 ns and 0.5 fF; constraints at CLK slew 0.01 ns, D slew 0.01 ns.
 
 | figure | tt_025C_1v80 | ss_100C_1v60 |
 |---|---|---|
 | rdfxtp_1 CLK to Q, rise / fall | 0.524 / 0.517 ns | 0.924 / 0.901 ns |
 | rdfxtp_1 RESTORE to Q, rise / fall | 0.344 / 0.290 ns | 0.627 / 0.504 ns |
-| rdfxtp_1 setup, D rise / fall | 0.078 / 0.102 ns | 0.154 / 0.192 ns |
-| rdfxtp_1 hold, D rise / fall | -0.031 / -0.020 ns | -0.063 / -0.022 ns |
-| rdfxtp_1 CLK pulse, high / low | 0.319 / 0.293 ns | 0.592 / 0.516 ns |
+| rdfxtp_1 setup, D rise / fall | 0.075 / 0.102 ns | 0.148 / 0.192 ns |
+| rdfxtp_1 hold, D rise / fall | -0.034 / -0.025 ns | -0.066 / -0.031 ns |
+| rdfxtp_1 CLK pulse, high / low | 0.316 / 0.290 ns | 0.586 / 0.510 ns |
 | rdfxtp_1 pin capacitance CLK / D / SAVE / RESTORE | 1.54 / 1.52 / 3.04 / 3.43 fF | 1.48 / 1.46 / 2.96 / 3.34 fF |
 | rdfxtp_1 Q max_capacitance | 0.141 pF | 0.103 pF |
 | rdfxtp_1 leakage, least to most of 8 states | 19.8 to 33.2 pW | 42.5 to 47.7 pW |
@@ -107,12 +110,13 @@ rdfxtp_1 beside the kit's dfxtp_1 on the same decks, and beside the kit's own Li
 
 ## CPU time
 
-`build/charz/cpu.txt`: 16 decks for both corners, 737 CPU-s in one run of this issue and
-758 in the next (that one beside other work on the 8 cores), against the issue's 12
-CPU-minutes (720 s): over by 2 to 5 %, and listed in `signoff/pending` (`charz:budget`). Per corner: rdfxtp_1 CLK to Q 87 to 93 s, RESTORE to Q 97 s,
-constraints 62 s, pulses 27 s, toggles 16 s, leakage (both decks) 28 s; hdrsw_1 delay 38
-s, leakage 20 s. Loading the models costs 7 to 10 s a process. The delay decks are two
-thirds of the time, for the trtol that their slews need.
+`build/charz/cpu.txt` of the run above (8 cores, nothing else running): 16 decks for both
+corners, 911 CPU-s (250 s wall), against the issue's 12 CPU-minutes (720 s): over by
+27 %, and listed in `signoff/pending` (`charz:budget`). Per corner: rdfxtp_1 CLK to Q 82
+s, RESTORE to Q 106 to 117 s, constraints 117 to 119 s, pulses 46 to 48 s, toggles 17 s,
+leakage (both decks) 26 to 27 s; hdrsw_1 delay 32 to 33 s, leakage 20 to 21 s. Loading
+the models costs 7 to 10 s a process. At trtol 7 the same decks took 737 CPU-s, with the
+slew errors and uneven constraint tables above; trtol 0.5 is what they cost.
 
 ## Second methods (tests/test_charz.py, on the hand-written buffer tests/cases/charz/rkt_buf.spice)
 
