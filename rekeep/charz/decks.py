@@ -54,7 +54,6 @@ MARGIN = 1.3e-9                  # a measurement window opens this long before i
 INTERVALS = {"setup": (-1e-9, 2e-9, 3e-9), "hold": (-2e-9, 1e-9, 2e-9), "pulse": (0.0, 3e-9, 3.5e-9)}
 BISECT_SETTLE = 6e-9             # slots of the bisection's measured steps, s (the gaps above fit inside)
 TOGGLE_SETTLE = 5e-9             # slots of a toggle's measured steps, s
-PULSE_SHIFT = 0.5e-9             # a pulse copy's edges lie this far from the others', s
 
 
 class DeckError(RuntimeError):
@@ -141,9 +140,9 @@ class Deck:
         lines = [f"v{port.lower()}_{tag} {port.lower()}_{tag} 0 {{vdd}}" for port in self.powered()]
         return lines + [f"x{tag} {' '.join(nodes)} {self.cell.name}"]
 
-    def sources(self, seq, tag: str | None, shift: float = 0.0, **names) -> list[str]:
+    def sources(self, seq, tag: str | None) -> list[str]:
         suffix = f"_{tag}" if tag is not None else ""
-        return [f"v{pin.lower()}{suffix} {pin.lower()}{suffix} 0 {pwl(seq, pin, self.settle, shift=shift, **names)}"
+        return [f"v{pin.lower()}{suffix} {pin.lower()}{suffix} 0 {pwl(seq, pin, self.settle)}"
                 for pin in self.cell.inputs]
 
     def energy(self, prefix: str, tag: str, t0: float, t1: float) -> list[str]:

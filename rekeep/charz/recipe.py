@@ -9,8 +9,8 @@ with a leading '*' is measured: its edges take the table's slew (the deck's para
 or a pulse's second edge), with slew `gs`; it takes no slot of its own. A measured step's
 slot, and the slot before it, are the cell's `settle` long; the other slots `QUICK_SLOT`.
 
-    "CLK=0 D=0; CLK=1; CLK=0; D=1; *CLK=1; CLK=0; D=0; *CLK=1"   CLK to Q, Q rise then fall
-    "CLK=0 D=0; CLK=1; CLK=0; ~D=1; *CLK=1"                      setup of D rising
+    "CLK=0 D=0; CLK=1; CLK=0 D=1; *CLK=1; CLK=0 D=0; *CLK=1"     CLK to Q, Q rise then fall
+    "CLK=0 D=0; CLK=1; CLK=0 D=1; *CLK=1; ~CLK=0"               a high pulse of CLK, g wide
 """
 from __future__ import annotations
 
@@ -19,7 +19,6 @@ import re
 
 QUICK_SLEW = 50e-12   # 20-80 % time of every edge that only leads up to a measurement, s
 QUICK_SLOT = 2e-9     # slot of a step that is not measured, s
-SHIFT = 7e-12         # copies with their own sources start this much apart, s
 START = 2e-9          # time of the first step's edges, s (a measured one's window opens MARGIN before)
 RAMP = 1 / 0.6        # full ramp over 20-80 % time: thresholds 20 and 80 % (the kit's)
 # ... written in decks as a division, so that ramps end where other edges computed alike end
@@ -80,11 +79,10 @@ def steps(text: str, inputs: list[str]) -> list[Step]:
     return found
 
 
-def times(seq: list[Step], settle: float, shift: float = 0.0) -> list[float]:
+def times(seq: list[Step], settle: float) -> list[float]:
     """The time of each step's edges (their 50 % points, a placed step's at g = 0); the
-    first step's levels hold from 0. Copies with their own sources are shifted apart, so
-    that no two edges end a hair apart (ngspice then shrinks its step to nothing)."""
-    found, now = [0.0], START + shift
+    first step's levels hold from 0."""
+    found, now = [0.0], START
     for at, step in enumerate(seq[1:], 1):
         if step.kind == "placed":
             found.append(None)
@@ -108,20 +106,20 @@ def placed_sign(seq: list[Step]) -> int:
     raise RecipeError("the sequence places no step")
 
 
-def end(seq: list[Step], settle: float, shift: float = 0.0) -> float:
+def end(seq: list[Step], settle: float) -> float:
     """When the last slot ends."""
     last = max(at for at, step in enumerate(seq) if step.kind != "placed")
-    return times(seq, settle, shift)[last] + (settle if seq[last].measured else QUICK_SLOT)
+    return times(seq, settle)[last] + (settle if seq[last].measured else QUICK_SLOT)
 
 
 def pwl(seq: list[Step], pin: str, settle: float, high: str = "vdd", slew: str = "sl",
-        gap: str = "g", gslew: str = "gs", shift: float = 0.0) -> str:
+        gap: str = "g", gslew: str = "gs") -> str:
     """An ngspice pwl() for one input: straight ramps whose 50 % points are the steps'
     times. A measured edge lasts {slew} * RAMP, a placed one {gslew} * RAMP at {gap} from
     its measured step, the others QUICK_SLEW * RAMP. A pulse (a measured edge and a placed
     one on the same pin, {gap} apart) may be shorter than its ramps: it is then the sum of
     the two ramps, which falls short of the rail, as a driver that is cut short."""
-    at_times, sign = times(seq, settle, shift), None
+    at_times = times(seq, settle)
     level, points = seq[0].levels[pin], []
     points.append(("0", str(level)))
     at = 1
