@@ -168,15 +168,15 @@ run inside OpenROAD 26Q2 on the 2 threads that the Makefile states.
   writes `build/block/timing_CORNER.txt`: the figures, then the worst setup and hold
   paths and every violated check.
 
-Figures from `make timing` on the working tree of issue 8 (2026-12-20, the committed
-`lib/` of that issue; `build/block/timing_CORNER.txt`):
+Figures from `make timing` on commit 238d04d (2026-12-20, the `lib/` of issue 8;
+`build/block/timing_CORNER.txt`); the CI run of c7d4758 printed the same slacks:
 
 | figure | tt_025C_1v80 | ss_100C_1v60 |
 |---|---|---|
 | worst setup slack | 2.758 ns | 2.044 ns |
-| worst hold slack | 0.749 ns | 1.361 ns |
+| worst hold slack | 0.748 ns | 1.356 ns |
 | endpoints timed, setup / hold | 64 / 64 | 64 / 64 |
-| minimum pulse width slack on CLK | 4.559 ns | 4.318 ns |
+| minimum pulse width slack on CLK | 4.559 ns | 4.317 ns |
 | clock arrival at the flops, first to last | 0.164 to 0.167 ns | 0.261 to 0.264 ns |
 | max slew / max capacitance violations | 0 / 0 | 9 / 1 |
 | sleep to sleep_ack, rise / fall | 1.495 / 18.203 ns | 2.331 / 34.945 ns |
@@ -205,7 +205,7 @@ CPU time: extraction 0.3 s, STA 1.4 s at tt and 1.3 s at ss (`build/block/cpu.tx
   Both read on the CI run's `build/block/6_final.odb`.
 - Timing: OpenSTA alone (`sta`, 3.1.0) on `6_final.v` with the same SPEF, SDC and
   Liberty (it black-boxes the fill cells): worst setup slack 2.758 ns at tt and 2.044 ns
-  at ss, as above (same run); hold was not compared.
+  at ss, worst hold slack 0.748 ns and 1.356 ns, as above (same commit).
 
 ## Not done here
 
