@@ -110,13 +110,15 @@ rdfxtp_1 beside the kit's dfxtp_1 on the same decks, and beside the kit's own Li
 
 ## CPU time
 
-`build/charz/cpu.txt` of the run above (8 cores, nothing else running): 16 decks for both
-corners, 911 CPU-s (250 s wall), against the issue's 12 CPU-minutes (720 s): over by
-27 %, and listed in `signoff/pending` (`charz:budget`). Per corner: rdfxtp_1 CLK to Q 82
-s, RESTORE to Q 106 to 117 s, constraints 117 to 119 s, pulses 46 to 48 s, toggles 17 s,
-leakage (both decks) 26 to 27 s; hdrsw_1 delay 32 to 33 s, leakage 20 to 21 s. Loading
-the models costs 7 to 10 s a process. At trtol 7 the same decks took 737 CPU-s, with the
-slew errors and uneven constraint tables above; trtol 0.5 is what they cost.
+16 decks for both corners: 756 CPU-s in CI's `make lib` (`.ci/run` on a clean clone of
+c7d4758, 8 cores, the characteriser alone on them), 911 CPU-s (250 s wall) in a run in the
+working tree beside other work (`build/charz/cpu.txt`), against the issue's 12
+CPU-minutes (720 s): over by 5 % in CI, and listed in `signoff/pending` (`charz:budget`).
+Per corner in the second run: rdfxtp_1 CLK to Q 82 s, RESTORE to Q 106 to 117 s,
+constraints 117 to 119 s, pulses 46 to 48 s, toggles 17 s, leakage (both decks) 26 to
+27 s; hdrsw_1 delay 32 to 33 s, leakage 20 to 21 s. Loading the models costs 7 to 10 s
+a process. With ngspice's default trtol the constraint and pulse decks took about half
+as much, with the uneven tables above.
 
 ## Second methods (tests/test_charz.py, on the hand-written buffer tests/cases/charz/rkt_buf.spice)
 
