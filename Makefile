@@ -20,7 +20,9 @@ LEF := $(CELLS:%=build/lef/%.lef)
 VLOG := $(CELLS:%=build/verilog/%.v)
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)
 LIBS := build/lib/sky130_rk_sc_hd__tt_025C_1v80.lib build/lib/sky130_rk_sc_hd__ss_100C_1v60.lib
-CHARZ := $(wildcard rekeep/charz/*.py rekeep/charz/templates/*.sp)
+# what the characterisation runs on (the Verilog specify, the Liberty reader and the comparison are not)
+CHARZ := $(filter-out rekeep/charz/specify.py rekeep/charz/libread.py rekeep/charz/compare.py,\
+  $(wildcard rekeep/charz/*.py rekeep/charz/templates/*.sp))
 
 .PHONY: all cells extract lib verilog report test views clean devices kit-compare
 .SECONDARY: $(MAG)
