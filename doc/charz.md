@@ -110,11 +110,12 @@ rdfxtp_1 beside the kit's dfxtp_1 on the same decks, and beside the kit's own Li
 
 ## CPU time
 
-16 decks for both corners: 756 CPU-s in CI's `make lib` (`.ci/run` on a clean clone of
-c7d4758, 8 cores, the characteriser alone on them), 911 CPU-s (250 s wall) in a run in the
-working tree beside other work (`build/charz/cpu.txt`), against the issue's 12
-CPU-minutes (720 s): over by 5 % in CI, and listed in `signoff/pending` (`charz:budget`).
-Per corner in the second run: rdfxtp_1 CLK to Q 82 s, RESTORE to Q 106 to 117 s,
+16 decks for both corners, the same decks in every run: `make lib` in `.ci/run` on clean
+clones took 756, 815 and 1038 CPU-s (c7d4758, b693663, 401d0db; 8 cores), 985 on 2 cores
+(`taskset -c 0,1`), and 911 (250 s wall) in the working tree (`build/charz/cpu.txt`):
+against the issue's 12 CPU-minutes (720 s), over by 5 to 44 %, and listed in
+`signoff/pending` (`charz:budget`). The spread is the machine's: the CPU time of one deck
+moves with what runs beside it. Per corner in the working-tree run: rdfxtp_1 CLK to Q 82 s, RESTORE to Q 106 to 117 s,
 constraints 117 to 119 s, pulses 46 to 48 s, toggles 17 s, leakage (both decks) 26 to
 27 s; hdrsw_1 delay 32 to 33 s, leakage 20 to 21 s. Loading the models costs 7 to 10 s
 a process. With ngspice's default trtol the constraint and pulse decks took about half
