@@ -19,7 +19,9 @@ GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/lef/%.lef)
 VLOG := $(CELLS:%=build/verilog/%.v)
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)
-LIBS := build/lib/sky130_rk_sc_hd__tt_025C_1v80.lib build/lib/sky130_rk_sc_hd__ss_100C_1v60.lib
+# The corners of the Liberty and of the block's timing (architecture 2)
+CORNERS := tt_025C_1v80 ss_100C_1v60
+LIBS := $(CORNERS:%=build/lib/sky130_rk_sc_hd__%.lib)
 # what the characterisation runs on (the Verilog specify, the Liberty reader and the comparison are not)
 CHARZ := $(filter-out rekeep/charz/specify.py rekeep/charz/libread.py rekeep/charz/compare.py,\
   $(wildcard rekeep/charz/*.py rekeep/charz/templates/*.sp))

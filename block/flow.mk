@@ -88,12 +88,11 @@ slice-merge:
 picture: build/block/6_final.gds
 	$(PYTHON) -m rekeep.block.picture build/block/6_final.gds doc/block.png --size 900
 
-# make timing: the block's static timing at both corners (issue item 7), not in make all yet.
+# make timing: the block's static timing at the Makefile's CORNERS (issue 8, item 7), in make all.
 # OpenRCX parasitics of the routed block (block/extract.tcl), then OpenSTA in OpenROAD
 # (block/sta.tcl) with the kit's and rekeep's Liberty of each corner and block/cfgbank.sdc.
 # RK_LIB is where rekeep's Liberty is read from (lib/, committed). A static pattern rule, so
 # that a missing Liberty file stops make rather than leaving an old report standing.
-CORNERS   := tt_025C_1v80 ss_100C_1v60
 RK_LIB    ?= lib
 RCX_RULES := $(FLOW_HOME)/platforms/sky130hd/rcx_patterns.rules
 .PHONY: timing

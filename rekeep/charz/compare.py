@@ -33,12 +33,12 @@ import os
 import sys
 from pathlib import Path
 
-from . import libread
+from . import decks, libread
 from .libread import Group, LibertyError
 from .recipe import CONSTRAINT_SLEWS, SLEWS
 from .specify import SpecifyError, units
 
-CORNERS = ("tt_025C_1v80", "ss_100C_1v60")
+CORNERS = tuple(decks.CORNERS)                         # the characteriser's corners
 REKEEP_CELL = "sky130_rk_sc_hd__rdfxtp_1"
 KIT_CELL = "sky130_fd_sc_hd__dfxtp_1"
 KIT_LIB = "sky130A/libs.ref/sky130_fd_sc_hd/lib"      # under $PDK_ROOT
