@@ -1,58 +1,251 @@
-Design review: cases from a second review of the plan
-=====================================================
+Design review
+=============
 
-Cases that held for the plan, in the project's words, with what was run or read and
-where each now stands. Source: issue 4 ("Cases from a second review of the plan").
+The plan (architecture) was reviewed four times before the work it describes was built.
+Each finding below has the case that failed, its severity, the fix taken into the plan and
+the test or run that shows it stays fixed. Where the fix is not built yet, the last column
+names the issue that builds it, and the items it gates stand in ``signoff/pending``.
 
-1. The rail-good signal of the header chain came too early
-----------------------------------------------------------
+Severity is *high* where the design or its proof fails, *medium* where a budget, a flow or
+a check breaks, and *low* where a view or a document is wrong. IDs are those of the plan's
+design review: O, L and B from the first review (ordinary operation, limits and budgets),
+S from the second, R from the third and T from the fourth. "Run" means an item of
+``signoff run signoff/rekeep.toml``.
 
-The plan's header (architecture 1.3) lets SLEEPOUT fall once VIRTPWR passes a KAPWR
-inverter's threshold, about half the supply. Every header shares the rail, so the
-trickle stage alone would release the whole chain at about 50 %, the wide stages
-would then switch on with up to half the supply across them, and ``sleep_ack`` would
-not mean that the rail is up.
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 28 30
 
-What was run: the rail detector of ``hdrsw_1`` on its extracted netlist,
-``signoff sim signoff/rekeep.toml hdrsw1_detector`` (bench
-``benches/hdrsw_1_detector.sp``): SLEEPOUT falls at 89.4 % of the supply at tt
-(1.80 V, 25 C) and 90.7 % at ss (1.60 V, 100 C). A skewed inverter reached only 52 to
-62 % in the design sweeps of the same cell (schematic, not kept as a bench).
-
-Where it stands: the detector is a Schmitt trigger referenced to KAPWR less an nfet
-threshold (``cells/sky130_rk_sc_hd__hdrsw_1/sky130_rk_sc_hd__hdrsw_1.spice``); the
-project row ``hdrsw1_rail_good`` (at least 85 %) holds it. Still open: 90 % is not
-95 %, and no KAPWR delay follows the detector yet. The sleep bench must start RESTORE
-from ``sleep_ack`` and sample ``woken`` at that edge; the row ``ack_rail_good``
-(``sleep.vpwr_at_ack_pct``, at least 95 %) is written and stands in
-``signoff/pending`` until that bench exists.
-
-2. The slice hid the block's KAPWR droop behind an unscaled supply
-------------------------------------------------------------------
-
-The slice carries 4 bits and so draws about an eighth of the block's current; behind
-the block's own grid resistance and package inductance its KAPWR droop is about an
-eighth of the block's, so ``loaded`` and ``retained`` could pass on the slice while
-the block's rail sits below 95 %.
-
-What was run: nothing; the slice and its bench are not built (order of work 3 and 4).
-The scaling follows from the current being proportional to the bits.
-
-Rule for the sleep bench (``doc/sleep_bench.md``): KAPWR's source resistance and
-inductance are the block's multiplied by 32/4; KAPWR decoupling and trickle-switch
-width per bit equal the block's; the sizing study gives the switches 5 % of the
-supply less the KAPWR droop. The case stands in ``signoff/pending``.
-
-3. Nothing bounded the clock while asleep
------------------------------------------
-
-A clock buffer whose first stage sat on VPWR would pass LVS, characterisation and
-every locked sleep row, because the clock only has to be low around SAVE and
-RESTORE; ``clk_asleep_swing_pct`` had no limit.
-
-What was run: nothing; the clock buffers and the sleep bench are not built.
-
-Where it stands: the project rows ``clock_survives`` (``sleep.clk_asleep_swing_pct``,
-at least 95 % of KAPWR, at both corners) and ``clock_edges_asleep``
-(``sleep.clk_asleep_missed_edges``, at most 0) are in ``signoff/rekeep.toml`` and
-stand in ``signoff/pending`` until the sleep bench prints them.
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - O1
+     - The flow's platform places ``tapvpwrvgnd_1`` in the switched domain. It ties the KAPWR
+       n-well to the switched rail, so the rail cannot collapse and LVS merges KAPWR and VPWR.
+     - high
+     - The project's own flow steps place ``aotap_1`` alone. The project's check fails on any
+       kit tap.
+     - Rows ``tap_kapwr_isolated`` and ``tap_vpwr_isolated`` (bench ``benches/tap.sp``). Fault
+       ``tap_well_on_vpwr`` fails LVS of aotap_1. Test ``test_block_check.py`` places a
+       tapvpwrvgnd_1 in the domain. Run ``routed`` (1894 devices match).
+   * - O2
+     - The flow's clock-tree step added three ``clkbuf_8`` on a leaf net of a FIRM AO tree.
+     - high
+     - No clock-tree synthesis. The project's check fails when an AO net reaches anything but
+       an AO cell or a flop's CLK, SAVE or RESTORE.
+     - Test ``test_block_check.py`` (a clkbuf_1 on the clock net). The AO clock tree is
+       issue 15.
+   * - O3
+     - Port buffering, tie repair and design repair add instances after synthesis, so LVS of
+       the slice fails and the sleep proof never runs.
+     - high
+     - The netlist is frozen after synthesis. The project's check compares the final instances
+       with the synthesised ones.
+     - Test ``test_block_check.py`` (an extra buf_1, another master). Run ``lvs`` of
+       ``rekeep_slice`` (239 devices, 17 ports).
+   * - O4
+     - 15 minutes of characterisation on 8 cores take 60 minutes on 2, so CI would overrun
+       its 60 minutes on a 2-core machine.
+     - medium
+     - Budgets are kept in CPU-minutes and ``.ci/run`` prints its CPU time.
+     - Every CI run prints wall and CPU time. A 2-core run of b693663 (``taskset -c 0,1``)
+       took 938 s wall and 1687 s CPU.
+   * - O5
+     - A plain ``ff`` with ``retention_pin`` says Q holds while RESTORE is high, but the
+       transistors load the balloon. RESET_B low with RESTORE high is a contention.
+     - high
+     - ``statetable`` in Liberty and Verilog, and the protocol as signoff's ``legal``.
+     - Runs ``logic`` and ``arcs`` of rdfxtp_1 at tt and ss.
+   * - O6
+     - ``rebuilt`` pairs files by name, and the built Liberty had another name.
+     - low
+     - Built views carry the committed names.
+     - Run ``rebuilt`` (LEF, Verilog and Liberty).
+   * - L1
+     - With the rail at 0 V, a latch's high node keeps 0.47 V (tt) for 100 ms through the
+       KAPWR well's junction leakage and wakes in its old state, so a flop with no working
+       balloon passes ``retained``. With no bleeder the rail floats at 55 to 74 % of VDD.
+     - high
+     - A bleeder in the header. A two-phase bench sets every switched node, found by
+       connectivity, to the complement of its level at the end of SAVE. A control run with
+       RESTORE low must lose every bit.
+     - Row ``hdrsw1_collapsed``. On the cell, rows ``rdfxtp1_retained``,
+       ``rdfxtp1_lost_unrestored`` and ``rdfxtp1_scrambled``, and fault
+       ``balloon_on_vpwr_cell``. On the slice, issue 14.
+   * - L2
+     - Port buffering and the resizer put a switched buffer on ``sleep``. It falls with the
+       rail and turns the header back on.
+     - high
+     - No resizer or port buffering. AO instances and nets are ``dont_touch``, and the
+       project's check reads every AO net.
+     - Test ``test_block_check.py`` (a flop's D on ``save``). The AO buffers are issue 15.
+   * - L3
+     - ``woken`` is measured idle, so a header ten times too narrow passes every row.
+     - high
+     - Row ``loaded``, the block's width per bit in the slice, sizing on a 100 ps window.
+     - Row ``hdrsw1_ron`` bounds the x1 switch. ``loaded`` and the width per bit are
+       issues 14 and 16.
+   * - L4
+     - SLEEPOUT taken from the gate node starts the next stage when this gate is half-way.
+       An ideal KAPWR source makes the droop read 0.
+     - high
+     - SLEEPOUT falls only when a rail detector on KAPWR sees the rail up. KAPWR is fed
+       through a stated source impedance.
+     - Rows ``hdrsw1_rail_good`` and ``hdrsw1_sleepout_held``. The KAPWR impedance, in-rush
+       and droop are issues 14 and 16.
+   * - B1
+     - Each bisection step as its own process pays 4 to 4.5 s of model loading, about
+       210 CPU-minutes in all.
+     - medium
+     - One process per table, with the bisection in the deck's ``.control`` loop.
+     - ``make lib`` prints the CPU time of every deck. The row ``charz:budget`` holds the
+       measured figure against 12 CPU-minutes.
+   * - B2
+     - The budget table assumed 8 cores.
+     - medium
+     - As O4. The whole-block transient runs outside CI.
+     - As O4.
+   * - B3
+     - Each planted fault would repeat the slow chain on one core.
+     - medium
+     - Patches keep the cell's size and LEF. A fault's build remakes only the cell's GDS and
+       the slice's merge.
+     - Run ``faults``. The slice faults build with ``make cells slice-merge`` (3.3 CPU-s).
+   * - B4
+     - dfrtp_1's CLK pin is 2.07 fF at tt, 0.50 fF of it wiring, so an inverter no larger
+       than dfrtp_1's gives a ratio of 1.05.
+     - medium
+     - A CLK inverter smaller than dfrtp_1's and a short CLK li1, aiming at 0.9.
+     - Row ``clk_pin_rdfxtp`` (0.752 at tt, 0.746 at ss) and its second method
+       ``clkpin_methods_agree``.
+   * - S1
+     - Every header shares the rail, so a SLEEPOUT released at half the supply lets the whole
+       chain switch on at about 50 %, and ``sleep_ack`` says nothing about 95 %.
+     - high
+     - A rail detector near full rail, and a KAPWR delay before the last SLEEPOUT.
+     - Row ``hdrsw1_rail_good`` (89.4 % at tt, 90.7 % at ss). ``ack_rail_good`` is issue 14.
+   * - S2
+     - Four bits draw an eighth of the block's current, so the slice's KAPWR droops an eighth
+       as much and ``loaded`` passes while the block's rail is near 91.6 %.
+     - high
+     - KAPWR impedance times 32/4 in the slice bench, with the block's decap and trickle
+       width per bit.
+     - Issue 14.
+   * - S3
+     - An AO clock buffer whose first stage is on VPWR passes LVS, characterisation and
+       every locked sleep row.
+     - high
+     - Rows ``clock_survives`` and ``clock_edges_asleep`` at both corners.
+     - Issues 14 and 15.
+   * - R1
+     - Setting switched nodes to the complement of their pre-sleep level put the saved value
+       back, so a flop with no balloon woke holding P.
+     - high
+     - The complement of the level at the end of SAVE. D holds ~P until RESTORE, and Q is
+       read with the clock low.
+     - Rows ``rdfxtp1_retained`` and ``rdfxtp1_lost_unrestored``. On the slice, issue 14.
+   * - R2
+     - A scramble list written from the clean schematic leaves a faulty layout's VPWR balloon
+       unscrambled, so it wakes by leftover charge.
+     - high
+     - A command bench finds switched nodes by connectivity on the netlist under test, on every
+       run, and prints ``scrambled_nets``.
+     - Test ``test_switched.py``. Row ``rdfxtp1_scrambled`` and fault
+       ``balloon_on_vpwr_cell``.
+   * - R3
+     - ``make cells`` remakes only cell GDS, so the slice's GDS and SPICE stay unpatched and
+       slice faults pass.
+     - high
+     - A ``slice-merge`` target in every slice fault's build.
+     - With the header fault on a copy, ``make cells slice-merge`` took 3.3 CPU-s and the
+       slice's GDS held the patched hdrsw_1.
+   * - R4
+     - Gaps of one to three sites leave n-well spacing under the rule, so the block fails DRC.
+     - high
+     - The kit's ``fill_*`` cells only, exempt from the frozen-netlist check by name.
+     - Test ``test_block_check.py`` (a decap_4 among the fill fails). Run ``routed`` (DRC
+       clean in Magic and KLayout).
+   * - R5
+     - ``fails = "spec:retained"`` re-simulates the whole sleep bench, 7 to 10 CPU-minutes
+       against 5.
+     - medium
+     - Each faulted row gets a bench that runs only what it needs.
+     - Issue 14.
+   * - T1
+     - signoff's extraction names the slice's net ``_0_`` as ``0``, ngspice's ground, so no
+       write lands on the slice.
+     - high
+     - Every synthesised net gets a name that is no bare number, and the bench fails on a
+       device terminal at node 0.
+     - Issue 14.
+   * - T2
+     - Without the scramble, the control run and the balloon fault keep every bit on the
+       slice after 2 us and after 1 ms asleep.
+     - high
+     - As L1.
+     - Issue 14.
+   * - T3
+     - OpenROAD's ``remove_buffers`` took hdrsw_1 for a buffer and removed all four in a
+       user's flow, leaving ``assign sleep_ack = sleep``.
+     - high
+     - Every rekeep cell is ``dont_use`` in Liberty, and the header's function is written so
+       that OpenSTA's buffer test does not match it.
+     - Tests ``test_keep.py``: OpenROAD's ``remove_buffers``, ``repair_design`` and
+       ``repair_timing``, and Yosys with ABC, each also run on views with the marks taken out.
+   * - T4
+     - At ss the ``we`` decoder's nor3b_1 breaks max slew 9 times and max capacitance once.
+     - medium
+     - AO buffers on the AO nets, and enough drive for the write logic before the netlist is
+       frozen.
+     - Issue 15.
+   * - T5
+     - The switched grid is one 0.26 um met2 strap, and columns 83 um away reach it through
+       met1 rails at 64 bits.
+     - medium
+     - The grid's static drop is computed and bounded with the sizing study.
+     - Issue 16.
+   * - T6
+     - The specification's style paragraph reached no file that the project reads.
+     - low
+     - ``style.md`` is shared, and every helper's brief carries it.
+     - Issue 13 restyled every source, bench, test and document.
+   * - T7
+     - With SLEEP's level unknown, the walk from KAPWR reaches every net of the slice, so no
+       node is switched and every row fails on a good slice.
+     - high
+     - SLEEP is held at its asleep level while switched nodes are found. No switched node
+       prints ``scrambled_nets = 0``.
+     - Issue 14.
+   * - T8
+     - The slice faults named rows that the lock ties to the full sleep bench, so the lean
+       benches were read by nothing.
+     - medium
+     - Project rows ``sleep_retained`` and ``sleep_collapsed`` on the lean benches.
+     - Issue 14.
+   * - T9
+     - The trickle hdrsw_1 (729 ohm, release at 90.7 %, ss) stalls above 204 uA, and at a
+       96 % threshold above 88 uA, while the clock into 32 flops draws about 66 uA at ss.
+     - high
+     - A stated DC wake current with a margin. A threshold near 95 % only where the chain ends.
+     - Issues 14 and 16.
+   * - T10
+     - Restyling the comments inside a patch's hunk makes ``patch -p1`` reject it, so signoff
+       cannot plant the fault.
+     - medium
+     - A change to a patched file remakes the patch in the same commit.
+     - ``patch -p1 --dry-run`` of each patch, and run ``faults`` (the three cell faults caught).
+   * - T11
+     - rdfxtp_1 draws 67.9 pA (tt) from KAPWR asleep, 4.4 times its Liberty leakage, which is
+       characterised with VPWR up.
+     - medium
+     - The slice's KAPWR current asleep is compared with a DC operating point of the extracted
+       slice asleep.
+     - Issue 14.
+   * - T12
+     - The sizing gave the switch all of 5 % less the KAPWR droop, and the switched grid's drop
+       came on top.
+     - medium
+     - The switch's share is 5 % less the KAPWR droop and less the grid's drop.
+     - Issue 16.
