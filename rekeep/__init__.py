@@ -1,2 +1,2 @@
-"""rekeep: power-gating standard cells for SKY130 (sky130_rk_sc_hd)."""
+"""Power-gating standard cells for SKY130."""
 LIBRARY = "sky130_rk_sc_hd"
