@@ -1,10 +1,9 @@
-# Floorplan and AO columns (architecture 5): rows of unithd, tracks as the platform's, and every
-# cell with a met2 supply pin placed FIRM in its column, N or FS as its row, so that one met2
-# strap of block/pdn.tcl covers a whole column's KAPWR (and a switch column's VIRTPWR) pins.
+# Floorplan and AO columns
 source block/setup.tcl
-# The platform's technology LEF, the kit cells' LEF and rekeep's built LEF; later steps read them
-# from the database. OpenROAD names a LEF's library after its file: the kit cells' LEF is read
-# through a link of another name, as the technology LEF's library already has the kit's name.
+
+# read the technology and cell LEF
+# OpenROAD names a LEF's library after its file, and the technology LEF's library already has
+# the kit's name, so the kit cells' LEF is read through a link of another name.
 read_lef $::env(TECH_LEF)
 file mkdir build/flow
 file delete build/flow/kit_cells.lef
@@ -14,6 +13,7 @@ foreach lef [lsort [glob build/lef/sky130_rk_sc_hd__*.lef]] { read_lef $lef }
 read_verilog $run/1_synth.v
 link_design $::env(TOP)
 
+# make the rows and tracks
 set die_w [expr {$core_w + 2 * $mx}]
 set die_h [expr {$core_h + 2 * $my}]
 initialize_floorplan -site unithd -die_area "0 0 $die_w $die_h" \
@@ -24,7 +24,7 @@ set block [ord::get_db_block]
 set db_rows [lsort -command {apply {{a b} {expr {[lindex [$a getOrigin] 1] - [lindex [$b getOrigin] 1]}}}} [$block getRows]]
 if {[llength $db_rows] != $rows} { error "floorplan: [llength $db_rows] rows made, $rows asked" }
 
-# Instances of each AO master, in the order of their index in the RTL (tap[k], bits[i], sw[k]).
+# list a master's instances in RTL index order
 proc by_index {master} {
   set found {}
   foreach inst [[ord::get_db_block] getInsts] {
@@ -41,6 +41,7 @@ set sws   [by_index sky130_rk_sc_hd__hdrsw_1]
 if {[llength $taps] != $rows * ($cols + 1)} { error "floorplan: [llength $taps] taps for [expr {$rows * ($cols + 1)}] tap slots" }
 if {[llength $flops] + [llength $sws] > $rows * $cols} { error "floorplan: more AO cells than slots" }
 
+# place an instance FIRM, oriented as its row
 proc put {inst row x} {
   set orient [$row getOrient]
   $inst setOrient $orient
@@ -48,13 +49,13 @@ proc put {inst row x} {
   $inst setPlacementStatus FIRM
 }
 
-# Taps: one in every row of every tap column.
+# place a tap in every row of every tap column
 set k 0
 for {set c 0} {$c <= $cols} {incr c} {
   foreach row $db_rows { put [lindex $taps $k] $row [expr {$mx + $c * $pitch}]; incr k }
 }
-# Switches in the middle rows of column 0, the chain running upwards; flops fill the other
-# slots column by column in bit order.
+
+# place the switches mid column 0, the chain running upwards, then the flops in bit order
 if {$nsw > $rows} { error "floorplan: $nsw switches for one column of $rows rows" }
 set first [expr {($rows - $nsw) / 2}]
 set slots {}
@@ -73,8 +74,8 @@ foreach flop $flops slot [lrange $slots 0 [expr {[llength $flops] - 1}]] {
   put $flop [lindex $db_rows $r] $x
 }
 
-# Supplies as block/supplies.txt: connected before the AO instances are made untouchable, which
-# global_connect respects.
+# Connect the supplies of block/supplies.txt before the AO instances are made untouchable,
+# because global_connect skips a dont_touch instance.
 set table [open block/supplies.txt]
 foreach line [split [read $table] "\n"] {
   if {[regexp {^\s*(#|$)} $line]} continue
@@ -85,7 +86,7 @@ close $table
 global_connect
 foreach name {VPWR KAPWR VGND} { [[ord::get_db_block] findNet $name] setSpecial }
 
-# Every AO instance and net is left alone by any later step (design review O1, O2, O3, L2).
+# freeze the AO instances and nets
 foreach inst [concat $taps $flops $sws] { $inst setDoNotTouch 1 }
 foreach net [$block getNets] {
   if {[regexp {^(clk|sleep|save|restore|sleep_ack|chain.*)$} [$net getName]]} { $net setDoNotTouch 1 }

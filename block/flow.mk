@@ -1,9 +1,5 @@
-# The block's flow (architecture 5, 6): included by the Makefile. Two designs share it:
-#   block  cfgbank at WIDTH 32, LANE 8, in build/block/
-#   slice  rekeep_slice at WIDTH 4, LANE 4, in build/slice/
-# Steps: 1 synthesis (Yosys), 2 floorplan and AO columns, 3 placement and fill, 4 power grid
-# (pdngen), 5 routing, 6 final database, DEF and netlist; then the GDS merge and the slice's SPICE.
-# No clock-tree synthesis, no resizer, no port buffering, no kit tap. Each step prints its CPU time.
+# Block and slice flow
+
 PDK_ROOT  ?= /opt/pdk
 FLOW_HOME ?= /opt/orfs/flow
 export PDK_ROOT FLOW_HOME
@@ -11,70 +7,74 @@ KIT_SC   := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 TECH_LEF := $(FLOW_HOME)/platforms/sky130hd/lef/sky130_fd_sc_hd.tlef
 KIT_LEF  := $(KIT_SC)/lef/sky130_fd_sc_hd.lef
 KIT_LIB  := $(KIT_SC)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
-# OpenROAD's threads, for every step (one run folder a design); Yosys and its ABC run on one.
+# OpenROAD threads per step (Yosys and ABC run on one)
 THREADS  := 2
 export TECH_LEF KIT_LEF KIT_LIB THREADS
 
-# name  TOP WIDTH LANE NSW COLS ROWS (taps: ROWS x (COLS + 1))
+# design  TOP WIDTH LANE NSW COLS ROWS, with ROWS x (COLS + 1) taps
 block_P := cfgbank 32 8 8 2 20
 slice_P := rekeep_slice 4 4 1 1 5
 params = TOP=$(word 1,$($1_P)) WIDTH=$(word 2,$($1_P)) LANE=$(word 3,$($1_P)) NSW=$(word 4,$($1_P)) \
   COLS=$(word 5,$($1_P)) ROWS=$(word 6,$($1_P)) NTAP=$$(( $(word 6,$($1_P)) * ($(word 5,$($1_P)) + 1) )) RUN=build/$1
+# log each step's CPU time
 step = /usr/bin/time -f '$2 $1: %U s user, %S s system, %e s wall' -a -o build/$1/cpu.txt
 
 .PHONY: block slice slice-merge picture
 .PRECIOUS: build/%/1_synth.v build/%/2_floorplan.odb build/%/3_place.odb build/%/4_pdn.odb build/%/5_route.odb \
   build/%/6_final.odb build/%/check.txt build/%/figures.txt
 
-# make block: the routed block, its GDS and the project's own check (rekeep/block/check.py).
-# make slice: the same for the slice, ending with slice-merge.
 block: build/block/6_final.gds build/block/check.txt build/block/figures.txt
 	@echo "CPU time of each step (build/block/cpu.txt):" && cat build/block/cpu.txt
 slice: build/slice/6_final.odb build/slice/check.txt build/slice/figures.txt
 	$(MAKE) slice-merge
 	@echo "CPU time of each step (build/slice/cpu.txt):" && cat build/slice/cpu.txt
 
+# synthesise the write logic
 build/%/1_synth.v: block/cfgbank.v block/synth.tcl $(VLOG)
 	@mkdir -p build/$* && rm -f build/$*/cpu.txt
 	$(call step,$*,synth) env $(call params,$*) OUT=$@ yosys -q -c block/synth.tcl -l build/$*/1_synth.log > /dev/null
 
+# floorplan and place the AO columns
 build/%/2_floorplan.odb: build/%/1_synth.v block/setup.tcl block/floorplan.tcl block/supplies.txt $(LEF)
 	$(call step,$*,floorplan) env $(call params,$*) openroad -exit -no_init block/floorplan.tcl > build/$*/2_floorplan.log 2>&1 || { tail -20 build/$*/2_floorplan.log; exit 1; }
 
+# place and fill the kit logic
 build/%/3_place.odb: build/%/2_floorplan.odb block/place.tcl
 	$(call step,$*,place) env $(call params,$*) openroad -exit -no_init block/place.tcl > build/$*/3_place.log 2>&1 || { tail -20 build/$*/3_place.log; exit 1; }
 
+# build the power grid
 build/%/4_pdn.odb: build/%/3_place.odb block/pdn.tcl
 	$(call step,$*,pdn) env $(call params,$*) openroad -exit -no_init block/pdn.tcl > build/$*/4_pdn.log 2>&1 || { tail -20 build/$*/4_pdn.log; exit 1; }
 
+# route the signal nets
 build/%/5_route.odb: build/%/4_pdn.odb block/route.tcl
 	$(call step,$*,route) env $(call params,$*) openroad -exit -no_init block/route.tcl > build/$*/5_route.log 2>&1 || { tail -20 build/$*/5_route.log; exit 1; }
 
+# write the final views, and the slice's LEF
 build/%/6_final.odb: build/%/5_route.odb block/final.tcl
 	$(call step,$*,final) env $(call params,$*) $(if $(filter slice,$*),ABSTRACT=build/slice/abstract.lef) \
 	  openroad -exit -no_init block/final.tcl > build/$*/6_final.log 2>&1 || { tail -20 build/$*/6_final.log; exit 1; }
 	$(if $(filter slice,$*),$(PYTHON) -m rekeep.block.abstract build/slice/abstract.lef build/slice/rekeep_slice.lef --inside VPWR)
 
-# The flow's GDS: the routed DEF streamed with the cells' current layouts.
+# stream the routed DEF with the cells' GDS
 MERGE = $(PYTHON) -m rekeep.block.merge --lef $(TECH_LEF) $(KIT_LEF) $(LEF) --gds $(KIT_SC)/gds/sky130_fd_sc_hd.gds $(GDS) --
 build/%/6_final.gds: build/%/6_final.odb rekeep/block/merge.py $(GDS)
 	$(call step,$*,merge) $(MERGE) build/$*/6_final.def $@
 
-# The project's own check: frozen netlist, no kit tap, AO nets (design review O1, O2, O3, L2, R4).
+# check the frozen netlist, kit taps and AO nets
 AO_PORTS := clk sleep save restore sleep_ack
 build/%/check.txt: build/%/6_final.odb rekeep/block/check.py rekeep/block/netlist.py
 	$(PYTHON) -m rekeep.block.check --netlist build/$*/1_synth.v --def build/$*/6_final.def \
 	  --kit-lef $(KIT_LEF) $(AO_PORTS:%=--ao-port %) > $@.tmp || { cat $@.tmp; rm -f $@.tmp; exit 1; }
 	mv $@.tmp $@ && cat $@
 
-# The block's figures for doc/block.md, from its final DEF and the cells' LEF.
+# count area, instances, wire and straps
 build/%/figures.txt: build/%/6_final.odb rekeep/block/figures.py rekeep/block/netlist.py
 	$(PYTHON) -m rekeep.block.figures build/$*/6_final.def --lef $(KIT_LEF) $(LEF) > $@.tmp || { rm -f $@.tmp; exit 1; }
 	mv $@.tmp $@ && cat $@
 
-# slice-merge: the routed slice streamed again with the cells' current GDS, its SPICE written
-# again from the frozen netlist and its Verilog view copied from it; nothing is placed or routed
-# (architecture 8, design review R3), so a fault patch that changes a cell reaches the slice.
+# Stream the routed slice again and rewrite its SPICE, placing and routing nothing, so that
+# a fault patch on a cell reaches the slice in seconds.
 slice-merge:
 	@test -f build/slice/6_final.def -a -f build/slice/1_synth.v || \
 	  { echo "slice-merge: no routed slice in build/slice: run make slice"; exit 1; }
@@ -84,15 +84,11 @@ slice-merge:
 	  --ports KAPWR VGND
 	cp build/slice/1_synth.v build/slice/rekeep_slice.v
 
-# The picture of the routed block in doc/block.md (committed; remade by hand after a change).
+# draw the committed doc/block.png, outside make all
 picture: build/block/6_final.gds
 	$(PYTHON) -m rekeep.block.picture build/block/6_final.gds doc/block.png --size 900
 
-# make timing: the block's static timing at the Makefile's CORNERS (issue 8, item 7), in make all.
-# OpenRCX parasitics of the routed block (block/extract.tcl), then OpenSTA in OpenROAD
-# (block/sta.tcl) with the kit's and rekeep's Liberty of each corner and block/cfgbank.sdc.
-# RK_LIB is where rekeep's Liberty is read from (lib/, committed). A static pattern rule, so
-# that a missing Liberty file stops make rather than leaving an old report standing.
+# read rekeep's Liberty from the committed lib/ unless RK_LIB names another folder
 RK_LIB    ?= lib
 RCX_RULES := $(FLOW_HOME)/platforms/sky130hd/rcx_patterns.rules
 .PHONY: timing
@@ -101,10 +97,12 @@ timing: $(CORNERS:%=build/block/timing_%.txt)
 	   || { echo "error: no figures in build/block/timing_$$c.txt"; exit 1; }; done
 	@echo "CPU time of each step (build/block/cpu.txt):" && cat build/block/cpu.txt
 
+# extract the routed parasitics
 build/block/6_final.spef: build/block/6_final.odb block/extract.tcl $(RCX_RULES)
 	$(call step,block,extract) env $(call params,block) RCX_RULES=$(RCX_RULES) \
 	  openroad -exit -no_init block/extract.tcl > build/block/6_extract.log 2>&1 || { tail -20 build/block/6_extract.log; exit 1; }
 
+# A static pattern rule, so that a missing Liberty stops make instead of leaving an old report.
 $(CORNERS:%=build/block/timing_%.txt): build/block/timing_%.txt: build/block/6_final.odb build/block/6_final.spef block/cfgbank.sdc block/sta.tcl \
     $(KIT_SC)/lib/sky130_fd_sc_hd__%.lib $(RK_LIB)/sky130_rk_sc_hd__%.lib
 	$(call step,block,sta $*) env $(call params,block) CORNER=$* SDC=block/cfgbank.sdc OUT=$@ \

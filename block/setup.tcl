@@ -1,6 +1,4 @@
-# Shared by every OpenROAD step of the block's flow (architecture 5): the thread count that the
-# Makefile states, the design's parameters from the environment, the floorplan's geometry and
-# the place of a cell's met2 supply pin as its LEF gives it.
+# Common OpenROAD setup
 set_thread_count $::env(THREADS)
 
 set run   $::env(RUN)
@@ -8,9 +6,9 @@ set cols  $::env(COLS)
 set rows  $::env(ROWS)
 set nsw   $::env(NSW)
 
-# Geometry in microns: site unithd (0.46 x 2.72). Tap columns every 60 sites (27.6 um), so no
-# cell is more than 14 um from an aotap_1; the AO cells of column c start one site to the right
-# of its tap. A last column of taps alone closes the rows on the right.
+# Geometry in um on site unithd. Tap columns are 60 sites (27.6 um) apart so that no cell
+# is more than 14 um from an aotap_1. The AO cells of a column start one site right of its
+# tap, and a last column of taps alone closes the rows on the right.
 set site_w 0.46
 set row_h  2.72
 set pitch  [expr {60 * $site_w}]
@@ -19,10 +17,11 @@ set my     [expr {2 * $row_h}]
 set core_w [expr {$cols * $pitch + $site_w}]
 set core_h [expr {$rows * $row_h}]
 
+# convert database units
 proc um {dbu} { return [expr {$dbu / double([[ord::get_db_block] getDbUnitsPerMicron])}] }
 proc dbu {um} { return [expr {round($um * [[ord::get_db_block] getDbUnitsPerMicron])}] }
 
-# A met2 pin of a master, as {xmin xmax} in um from the cell's left edge; none fails.
+# find a master's met2 pin as {xmin xmax} from its left edge
 proc met2_pin {master pin} {
   set mterm [[[ord::get_db] findMaster $master] findMTerm $pin]
   foreach mpin [$mterm getMPins] {

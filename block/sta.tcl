@@ -1,12 +1,9 @@
-# The block's static timing at one corner (issue item 7): OpenSTA inside OpenROAD on the final
-# database, the SPEF of block/extract.tcl, the kit's and rekeep's Liberty of CORNER (LIBERTY,
-# a list) and the constraints SDC. Writes OUT: lines `name = value` (ns, pF), then the worst
-# setup and hold paths and the design-rule checks. It fails (exit 1, no OUT) when an instance
-# with signal pins has no Liberty cell or pin, when a driver has no parasitics from the SPEF,
-# or when check_setup finds an unconstrained endpoint, an unclocked flop or a loop.
+# Static timing at one corner
 source block/setup.tcl
 set corner $::env(CORNER)
 set out    $::env(OUT)
+
+# read the Liberty, routed block, SPEF and SDC
 foreach lib $::env(LIBERTY) { read_liberty $lib }
 read_db $run/6_final.odb
 read_spef $run/6_final.spef
@@ -16,8 +13,8 @@ if {abs([sta::unit_scale time] - 1e-9) > 1e-15} { error "time unit is not ns" }
 proc fail {msg} { puts "sta.tcl: $msg"; exit 1 }
 proc ns {t} { return [format %.3f $t] }
 
-# Every master with a signal pin needs a Liberty cell with that pin; masters with none (fill)
-# are left out and listed.
+# check that every signal pin has Liberty
+# Masters with no signal pin (fill) are left out and listed.
 set timed 0; set left_out {}; set missing {}
 foreach inst [[ord::get_db_block] getInsts] {
   set master [[$inst getMaster] getName]
@@ -38,8 +35,8 @@ foreach inst [[ord::get_db_block] getInsts] {
 }
 if {$missing ne {}} { fail "no Liberty for [lsort -unique $missing]" }
 
-# Parasitics: every driver annotated from the SPEF (the kit's Liberty would otherwise fall
-# back to its wire-load model without a word).
+# Fail on any driver the SPEF leaves unannotated, because the kit's Liberty would fall back to
+# its wire-load model without a word.
 sta::with_output_to_variable annot { report_parasitic_annotation }
 if {![regexp {Found (\d+) unannotated drivers} $annot -> unannotated]
     || ![regexp {Found (\d+) partially unannotated drivers} $annot -> partial]} {
@@ -47,11 +44,11 @@ if {![regexp {Found (\d+) unannotated drivers} $annot -> unannotated]
 }
 if {$unannotated + $partial} { fail "SPEF leaves drivers unannotated: $annot" }
 
+# check the constraints
 set clean [sta::with_output_to_variable setup_msgs { check_setup -verbose }]
 if {$clean ne "1"} { fail "check_setup: $clean\n$setup_msgs" }
 
-# Minimum pulse width, max slew and max capacitance: the worst check of each from
-# report_check_types (limit, actual, slack) and the count of its violators.
+# read the worst check and violator count of each kind
 proc check_kind {kind} {
   sta::with_output_to_variable text "report_check_types -$kind -digits 3"
   if {![regexp {\n(\S+)(?: \(\w+\))?\s+(-?[\d.]+)\s+(-?[\d.]+)\s+(-?[\d.]+) \((MET|VIOLATED)\)} \
@@ -68,12 +65,14 @@ foreach {kind name} {min_pulse_width min_pulse_width_slack_ns max_slew max_slew_
   lappend checks $name $slack ${kind}_violations $n ${kind}_worst $worst
 }
 
+# find the clock arrival range
 set clk_pins [all_registers -clock_pins]
 if {$clk_pins eq {}} { fail "no register clock pins" }
 set lat {}
 foreach pin $clk_pins { lappend lat [get_property $pin arrival_max_rise] }
 set lat [lsort -real $lat]
 
+# collect the figures
 set figures [list \
     corner $corner \
     tool "OpenROAD [ord::openroad_version] (OpenSTA)" \
@@ -95,13 +94,17 @@ set figures [list \
     instances_timed $timed \
     instances_left_out "[tcl::mathop::+ {*}[dict values $left_out]] ([join [dict keys $left_out]]: no Liberty, no signal pin)" \
     ]
+
+# report the worst paths and checks
 set rpt $out.rpt
 report_checks -path_delay max -format full_clock_expanded -fields {slew cap input_pin} -digits 3 > $rpt
 report_checks -path_delay min -format full_clock_expanded -fields {slew cap input_pin} -digits 3 >> $rpt
 report_check_types -violators -digits 3 >> $rpt
 report_clock_skew -digits 3 >> $rpt
 
-# The header chain, a false path in the SDC: its own delay, sleep's external delay taken off.
+# time the header chain
+# It is a false path in the SDC, so the exception is lifted here and sleep's input delay is
+# taken off the arrival.
 unset_path_exceptions -from [get_ports sleep] -to [get_ports sleep_ack]
 foreach edge {rise fall} {
   set points [get_property [find_timing_paths -from [get_ports sleep] -to [get_ports sleep_ack] \
@@ -110,6 +113,7 @@ foreach edge {rise fall} {
   lappend figures sleep_to_sleep_ack_${edge}_ns [ns $delay]
 }
 
+# write the figures, then the report
 set f [open $out.tmp w]
 foreach {name value} $figures { puts $f "$name = $value" }
 set r [open $rpt]; puts $f [read $r]; close $r

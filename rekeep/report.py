@@ -1,12 +1,4 @@
-"""The results table of `make`: one row a built cell.
-
-Size and pins come from the built LEF and devices from the hand-written schematic.
-signoff's figures (area, wiring capacitance) come from build/signoff/rekeep/report.json,
-and only for a cell whose built GDS is the one that run judged (the report keeps each
-input's SHA-256); otherwise, or with no report, they are shown as '-'.
-
-    python -m rekeep.report CELL ...
-"""
+"""Results table of the built cells."""
 from __future__ import annotations
 
 import hashlib
@@ -41,7 +33,7 @@ def devices(path: Path) -> int:
 
 
 def signoff_figures(path: Path = REPORT) -> tuple[dict, dict]:
-    """(figures, inputs) of a signoff report; both empty when there is none."""
+    """(figures, inputs) of a signoff report, both empty when there is none."""
     if not path.is_file():
         return {}, {}
     data = json.loads(path.read_text())
@@ -55,7 +47,11 @@ def signoff_figures(path: Path = REPORT) -> tuple[dict, dict]:
 
 
 def judged(cell: str, inputs: dict) -> bool:
-    """True when the signoff run judged the GDS that is built now."""
+    """True when the signoff run judged the GDS that is built now.
+
+    A GDS rebuilt after the run no longer matches the SHA-256 the report keeps, so its figures
+    are shown as '-'.
+    """
     gds = Path("build/gds") / f"{cell}.gds"
     want = inputs.get(str(gds))
     return bool(want) and gds.is_file() and hashlib.sha256(gds.read_bytes()).hexdigest() == want

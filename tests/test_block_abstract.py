@@ -1,4 +1,4 @@
-"""rekeep/block/abstract.py: the slice's LEF without the inside net's PIN and VIA rules."""
+"""Slice LEF tests."""
 import re
 from pathlib import Path
 

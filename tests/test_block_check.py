@@ -1,6 +1,4 @@
-"""rekeep.block.check: the frozen netlist, kit taps and AO nets of the hardened block, and
-the inputs it must refuse. The clean pair is tests/cases/block/clean.v and clean.def; each
-faulty case is that pair with the one edit its test states (each edit must apply once)."""
+"""Block check tests."""
 from pathlib import Path
 
 from rekeep.block.check import main
@@ -11,7 +9,7 @@ LAST_COMPONENT = "    - tap\\[1\\].cell sky130_rk_sc_hd__aotap_1 + FIXED ( 460 2
 
 
 def variant(tmp_path, base, *edits):
-    """A copy of CASES/base with each (old, new) replacement made; old must occur once."""
+    """A copy of a case file with each (old, new) edit made, each old occurring once."""
     text = (CASES / base).read_text()
     for old, new in edits:
         assert text.count(old) == 1, (base, old)

@@ -1,4 +1,4 @@
-"""rekeep/block/figures.py against figures worked out by hand for tests/cases/block/figures.def."""
+"""Block figure tests, worked by hand."""
 from pathlib import Path
 
 import pytest
@@ -10,6 +10,9 @@ CASES = Path(__file__).parent / "cases" / "block"
 LEF = [CASES / "figures.lef"]
 
 
+# figures.def: a 10 x 8 um die, two rows of 20 sites (core 9.2 x 5.44 um), a 4-site cell, a
+# 2-site cell and a 1-site fill. Net a runs 2 um on met1 and 3 um on met2, net b 1.5 um on
+# met3, and KAPWR has two straps.
 def test_figures_as_worked_by_hand():
     f = figures(CASES / "figures.def", LEF)
     assert f["die_um"] == "10.00 x 8.00" and f["die_um2"] == 80.0
@@ -31,7 +34,7 @@ def test_garbled_routed_line_fails(tmp_path):
     text = (CASES / "figures.def").read_text().replace("NEW met2 ( 3000 1500 ) ( * 4500 )",
                                                        "NEW met2 ( 3000 1500 ) ( * )")
     (tmp_path / "g.def").write_text(text)
-    with pytest.raises(CheckError, match="line 26: cannot read NETS path"):
+    with pytest.raises(CheckError, match="line 25: cannot read NETS path"):
         figures(tmp_path / "g.def", LEF)
 
 

@@ -1,4 +1,4 @@
-"""rekeep/block/merge.py: a routed DEF streamed with its cells' GDS, its pins drawn and labelled."""
+"""GDS merge tests."""
 import os
 from pathlib import Path
 

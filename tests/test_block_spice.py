@@ -1,5 +1,4 @@
-"""rekeep/block/spice.py: the slice's SPICE from its frozen netlist, pins in .subckt order,
-supplies from block/supplies.txt; and the inputs it must refuse."""
+"""Slice schematic tests."""
 from pathlib import Path
 
 import pytest

@@ -1,4 +1,4 @@
-"""rekeep.report: LEF facts, missing or garbled inputs, and signoff's figures."""
+"""Results table tests."""
 import shutil
 from pathlib import Path
 

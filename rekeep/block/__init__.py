@@ -1,1 +1,1 @@
-"""The hardened block (cfgbank, architecture section 5): checks of what the flow made."""
+"""Checks and views of the hardened block."""

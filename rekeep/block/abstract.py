@@ -1,13 +1,4 @@
-"""The slice's LEF: OpenROAD's write_abstract_lef made plain (architecture 6).
-
-write_abstract_lef gives every special net a PIN, VPWR (the switched rail, inside only) too, and
-draws that pin's via1 as a VIA of a generated rule. The slice's ports are its signal pins, KAPWR
-and VGND: the PINs of the nets named inside are dropped, with the VIA rules they used; the OBS,
-which covers every layer over the whole block, still covers their metal. A VIA left in a kept
-PIN fails, as does a text with no MACRO or no such PIN.
-
-    python3 -m rekeep.block.abstract IN.lef OUT.lef --inside VPWR
-"""
+"""Slice LEF from write_abstract_lef."""
 from __future__ import annotations
 
 import argparse
@@ -21,6 +12,11 @@ class AbstractError(ValueError):
 
 
 def plain(text: str, inside: list[str]) -> str:
+    """Drop the PINs of the inside nets and every VIA rule. A VIA left in a kept PIN fails.
+
+    write_abstract_lef gives every special net a PIN, the inside VPWR too, with its via1 as a
+    VIA of a generated rule. The OBS still covers that metal once the PIN is gone.
+    """
     if not re.search(r"^MACRO \S+", text, re.M):
         raise AbstractError("no MACRO")
     for net in inside:
@@ -28,6 +24,8 @@ def plain(text: str, inside: list[str]) -> str:
         if not pin.search(text):
             raise AbstractError(f"no PIN {net}")
         text = pin.sub("", text)
+
+    # drop the VIA rules
     text = re.sub(r"^VIA (\S+)\n.*?^END \1\n\n?", "", text, flags=re.M | re.S)
     if left := re.search(r"^\s*VIA\b.*$", text, re.M):
         raise AbstractError(f"a VIA is left: {left[0].strip()}")

@@ -1,18 +1,4 @@
-"""The project's check of the hardened block against its synthesised netlist
-(architecture section 5; design review O1, O2, O3, L2, R4).
-
-1. Frozen netlist (O3, R4): the final DEF's COMPONENTS are the netlist's instances, each
-   with the same master, and every (instance, pin) is on the same net in both (supply
-   pins aside). Only the physical fill masters of FILL_MASTERS may be in the DEF alone.
-2. Kit taps (O1): no instance of a kit cell that the kit LEF makes CLASS CORE WELLTAP.
-3. AO nets (O2, L2): the nets on the always-on ports, closed through the AO cells, reach
-   only AO cells and the AO pins of retention flops (checked on the DEF).
-4. Kit masters: every kit cell in the netlist or the DEF is a MACRO of the kit LEF given, so a
-   wrong LEF can't hide a tap.
-Any input missing, empty, cut off or garbled fails (rekeep/block/netlist.py reads them).
-
-    python3 -m rekeep.block.check --netlist V --def DEF --kit-lef LEF --ao-port P ...
-"""
+"""Frozen-netlist, kit-tap and AO-net check of the hardened block."""
 from __future__ import annotations
 
 import argparse
@@ -24,20 +10,17 @@ from pathlib import Path
 from rekeep.block.netlist import CheckError, Design, read_def, read_macros, read_verilog
 
 KIT = "sky130_fd_sc_hd__"
-# Physical-only cells the flow may add. Never decap_*: it has devices the netlist lacks.
+# Physical-only masters the flow may add. Never decap_*, which has devices the netlist lacks.
 FILL_MASTERS = frozenset(f"{KIT}fill_{n}" for n in (1, 2, 4, 8))
 SUPPLY_PINS = frozenset({"VPWR", "VGND", "VPB", "VNB", "KAPWR", "VIRTPWR"})
 
-# AO cells, architecture section 1 and 5: every pin of these may sit on an AO net, and
-# AO_PASS carries an AO net from the input to the output (the switch chain, AO buffers).
+# AO cells, any pin of which may sit on an AO net, and the pins that carry one through
 AO_CELL = re.compile(r"sky130_rk_sc_hd__(hdrsw|aobuf|aoclkbuf|aotap|aodecap)_\d+")
 AO_PASS = {"hdrsw": ("SLEEP", "SLEEPOUT"), "aobuf": ("A", "X"), "aoclkbuf": ("A", "X")}
-# Retention flops: only these pins are on AO nets (D and Q are switched).
+# retention flop pins on AO nets (D and Q are switched)
 RETENTION_FLOP = re.compile(r"sky130_rk_sc_hd__rdf[xr]tp_\d+")
 RETENTION_AO_PINS = frozenset({"CLK", "SAVE", "RESTORE"})
 
-
-# --- kit LEF -------------------------------------------------------------------------
 
 def kit_macros(path: Path) -> tuple[set[str], set[str]]:
     """The kit LEF's macros, and the kit's among them whose CLASS is CORE WELLTAP."""
@@ -46,9 +29,9 @@ def kit_macros(path: Path) -> tuple[set[str], set[str]]:
                          if m.startswith(KIT) and macro.cls.split() == ["CORE", "WELLTAP"]}
 
 
-# --- the checks ----------------------------------------------------------------------
-
 def frozen(syn: Design, fin: Design) -> list[str]:
+    """Instances, masters and pin nets of the final DEF against the synthesised netlist."""
+    # compare instances and masters
     fails, skip = [], set()
     for inst in sorted(syn.masters.keys() | fin.masters.keys()):
         a, b = syn.masters.get(inst), fin.masters.get(inst)
@@ -62,6 +45,7 @@ def frozen(syn: Design, fin: Design) -> list[str]:
         else:
             fails.append(f"frozen: instance {inst} is {a} in the netlist, {b} in the DEF")
 
+    # compare the signal pins' nets
     def signal(d):
         return {k: n for k, n in d.pins.items() if k[1] not in SUPPLY_PINS and k[0] not in skip}
     s, f = signal(syn), signal(fin)
@@ -75,6 +59,8 @@ def frozen(syn: Design, fin: Design) -> list[str]:
             fails.append(f"{where} in the netlist, on net {got} in the DEF")
         else:
             seen[net].add(got)
+
+    # flag pins the netlist leaves unconnected, and nets split in the DEF
     for inst, pin in sorted(f.keys() - s.keys()):
         fails.append(f"frozen: instance {inst} ({fin.masters[inst]}) pin {pin} is on net "
                      f"{f[(inst, pin)]} in the DEF, unconnected in the netlist")
@@ -86,6 +72,7 @@ def frozen(syn: Design, fin: Design) -> list[str]:
 
 
 def kit_taps(designs: list[Design], macros: set[str], welltaps: set[str]) -> list[str]:
+    """Kit well taps, and kit masters that the kit LEF lacks (a wrong LEF would hide a tap)."""
     found = {(i, m) for d in designs for i, m in d.masters.items() if m in welltaps}
     unknown = {m for d in designs for m in d.masters.values() if m.startswith(KIT) and m not in macros}
     return [f"kit tap: instance {i} ({m}) is CLASS CORE WELLTAP in the kit LEF"
@@ -94,6 +81,7 @@ def kit_taps(designs: list[Design], macros: set[str], welltaps: set[str]) -> lis
 
 
 def ao_nets(fin: Design, ao_ports: list[str]) -> tuple[set[str], int, list[str]]:
+    """The AO nets from the AO ports, their pin count, and every pin that is not AO."""
     on = defaultdict(list)
     for key, net in sorted(fin.pins.items()):
         on[net].append(key)
@@ -103,6 +91,8 @@ def ao_nets(fin: Design, ao_ports: list[str]) -> tuple[set[str], int, list[str]]
         if not nets:
             fails.append(f"AO port {port}: no net in the DEF")
         ao |= nets
+
+    # follow the AO nets through the AO cells
     work = list(ao)
     while work:
         for inst, pin in on[work.pop()]:
@@ -112,6 +102,8 @@ def ao_nets(fin: Design, ao_ports: list[str]) -> tuple[set[str], int, list[str]]
             if out and out not in ao:
                 ao.add(out)
                 work.append(out)
+
+    # check every pin on them
     pins = 0
     for net in sorted(ao):
         for inst, pin in on[net]:
@@ -132,6 +124,8 @@ def main(argv=None) -> int:
     ap.add_argument("--kit-lef", required=True, type=Path)
     ap.add_argument("--ao-port", action="append", required=True)
     args = ap.parse_args(argv)
+
+    # read the inputs
     inputs, fails = {}, []
     for key, reader, path in (("syn", read_verilog, args.netlist), ("fin", read_def, args.def_),
                               ("kit", kit_macros, args.kit_lef)):
@@ -140,6 +134,8 @@ def main(argv=None) -> int:
         except CheckError as exc:
             fails.append(str(exc))
     print(f"netlist = {args.netlist}\ndef = {args.def_}\nkit_lef = {args.kit_lef}")
+
+    # run the checks
     if not fails:
         syn, fin, (macros, taps) = inputs["syn"], inputs["fin"], inputs["kit"]
         fill = [i for i, m in fin.masters.items() if m in FILL_MASTERS and i not in syn.masters]
@@ -148,6 +144,8 @@ def main(argv=None) -> int:
         print(f"instances_synth = {len(syn.masters)}\ninstances_final = {len(fin.masters)}\n"
               f"fill_instances = {len(fill)}\nkit_welltap_masters = {len(taps)}\n"
               f"ao_nets = {len(ao)}\nao_pins = {ao_pins}")
+
+    # report
     print(f"failures = {len(fails)}")
     for msg in fails:
         print(f"FAIL: {msg}")

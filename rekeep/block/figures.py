@@ -1,16 +1,4 @@
-"""The routed block's figures for doc/block.md, read from its final DEF and the cells' LEF.
-
-    die_um, core_um        DIEAREA, and the rows' extent (the core)
-    instances_KIND         by master: rekeep's cells by name, kit logic, kit fill
-    utilisation_pct        every cell but fill, over the core
-    wire_um_LAYER          routed signal wire, per layer (segment lengths of NETS' ROUTED paths)
-    straps_NET_LAYER       the power grid's straps (SPECIALNETS, SHAPE STRIPE, vias apart)
-
-A file that is missing or cut off, a master with no LEF SIZE, or a ROUTED line that can't be
-read fails.
-
-    python3 -m rekeep.block.figures build/block/6_final.def --lef L1 L2 ...
-"""
+"""Area, instance, wire and strap figures of a routed block."""
 from __future__ import annotations
 
 import argparse
@@ -22,7 +10,7 @@ from pathlib import Path
 from rekeep.block.netlist import CheckError, read_def, read_macros, read_text
 
 POINT = r"\( (-?\d+|\*) (-?\d+|\*)(?: -?\d+)? \)"
-# NEW|ROUTED layer [width + SHAPE s] ( x y ) ( x y ) ... [via] ; a RECT patch or a via has no length
+# NEW|ROUTED layer [width + SHAPE s] ( x y ) ( x y ) ... [via] ;  (a RECT patch or a via has no length)
 SEGMENT = re.compile(rf"^(?:\+ ROUTED|NEW) (\w+)((?: \d+)?(?: \+ SHAPE \w+)?)((?: {POINT})+)"
                      rf"(?: (\S+)| RECT \( -?\d+ -?\d+ -?\d+ -?\d+ \))?(?: ;)?$")
 
@@ -55,6 +43,8 @@ def length(points: list[tuple[str, str]]) -> int:
 
 
 def figures(def_path: Path, lefs: list[Path]) -> dict[str, float | int | str]:
+    """The figures of a final DEF. A master with no LEF SIZE fails."""
+    # read the die and the rows
     text = read_text(def_path, "DEF")
     design = read_def(def_path)
     unit = re.search(r"^UNITS DISTANCE MICRONS (\d+) ;", text, re.M)
@@ -64,6 +54,8 @@ def figures(def_path: Path, lefs: list[Path]) -> dict[str, float | int | str]:
         raise CheckError(f"DEF {def_path}: no UNITS, DIEAREA or ROW")
     unit = int(unit[1])
     x0, y0, x1, y1 = (int(v) / unit for v in die.groups())
+
+    # take the core from the rows' extent
     sizes = {name: m.size for name, m in read_macros(lefs).items() if m.size}
     height = {sizes[m][1] for m in design.masters.values() if m in sizes} or {0}
     cx0 = min(int(x) for x, _, _, _ in rows) / unit
@@ -73,6 +65,8 @@ def figures(def_path: Path, lefs: list[Path]) -> dict[str, float | int | str]:
     out: dict[str, float | int | str] = {
         "die_um": f"{x1 - x0:.2f} x {y1 - y0:.2f}", "die_um2": round((x1 - x0) * (y1 - y0), 1),
         "core_um": f"{cx1 - cx0:.2f} x {cy1 - cy0:.2f}", "core_um2": round((cx1 - cx0) * (cy1 - cy0), 1)}
+
+    # count instances and cell area, fill apart
     kinds, used = Counter(), 0.0
     for inst, master in design.masters.items():
         if master not in sizes:
@@ -84,11 +78,15 @@ def figures(def_path: Path, lefs: list[Path]) -> dict[str, float | int | str]:
     out |= {f"instances_{k}": n for k, n in sorted(kinds.items())}
     out["cell_area_um2"] = round(used, 1)
     out["utilisation_pct"] = round(100 * used / ((cx1 - cx0) * (cy1 - cy0)), 1)
+
+    # sum routed signal wire per layer
     wire = Counter()
     for _, layer, _, points, _ in paths(text, "NETS", def_path):
         wire[layer] += length(points)
     out |= {f"wire_um_{layer}": round(n / unit, 1) for layer, n in sorted(wire.items()) if n}
     out["wire_um"] = round(sum(wire.values()) / unit, 1)
+
+    # count the grid's straps, vias and followpins apart
     straps = Counter(f"straps_{net}_{layer}" for net, layer, shape, points, via in
                      paths(text, "SPECIALNETS", def_path) if "STRIPE" in shape and not via and len(points) == 2)
     out |= dict(sorted(straps.items()))

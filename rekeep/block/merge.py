@@ -1,13 +1,4 @@
-"""Stream a routed block to GDS with its cells' layouts (architecture 5, the flow's GDS merge).
-
-The routed DEF is read by KLayout with the sky130hd platform's technology file (its LEF/DEF
-layer map), the technology LEF, the kit cells' LEF and rekeep's LEF. Every cell that the DEF
-places is then replaced by its layout from the kit's GDS or rekeep's built GDS: a cell found in
-neither fails the merge. The block's pins, which the DEF gives as pin shapes (purpose 16) and
-labels (purpose 5), are also drawn on their metal (purpose 20).
-
-    $PYTHON_EXE -m rekeep.block.merge DEF OUT.gds --lef L1 L2 ... --gds G1 G2 ...
-"""
+"""GDS merge of a routed block."""
 import argparse
 import os
 import sys
@@ -18,6 +9,8 @@ METALS = {"li1": 67, "met1": 68, "met2": 69, "met3": 70, "met4": 71, "met5": 72}
 
 
 def merge(def_path, lefs, gdss, out, lyt):
+    """Stream the DEF with each placed cell's layout from the GDS files. A cell in none fails."""
+    # read the DEF with the platform's layer map
     tech = db.Technology()
     tech.load(lyt)
     options = tech.load_layout_options
@@ -28,6 +21,7 @@ def merge(def_path, lefs, gdss, out, lyt):
     top = layout.top_cell()
     placed = {layout.cell(index).name for index in top.each_child_cell()}
 
+    # swap each placed cell for its layout
     sources = {}
     for path in gdss:
         source = db.Layout()
@@ -43,6 +37,8 @@ def merge(def_path, lefs, gdss, out, lyt):
             cell.clear()
             cell.copy_tree(sources[name][1])
 
+    # Draw the pins on their metal (purpose 20) as well, because the DEF gives them only as pin
+    # shapes (purpose 16) and labels.
     pins = 0
     for number in METALS.values():
         pin, drawing = layout.find_layer(number, 16), layout.layer(number, 20)
@@ -52,6 +48,8 @@ def merge(def_path, lefs, gdss, out, lyt):
             pins += region.count()
     if not pins:
         raise SystemExit(f"merge: {def_path} gives no pin shape")
+
+    # write the top cell's tree alone
     layout.cleanup()
     keep = db.Layout()
     keep.dbu = layout.dbu

@@ -1,9 +1,4 @@
-"""Readers of the block's netlists for rekeep/block/check.py, spice.py and figures.py: the
-synthesised netlist as Yosys writes it (write_verilog -noattr -noexpr), the final DEF as
-OpenROAD writes it, and the MACROs of LEF files. Names are compared with backslashes removed (Yosys `\\bits[0].flop `,
-OpenROAD `bits\\[0\\].flop`). An input that is missing, empty, cut off or has a line that can't
-be read raises CheckError naming the file and line.
-"""
+"""Netlist, DEF and LEF readers for the block's checks."""
 from __future__ import annotations
 
 import re
@@ -12,7 +7,7 @@ from pathlib import Path
 
 
 class CheckError(RuntimeError):
-    pass
+    """An input missing, empty, cut off or unreadable, named with its file and line."""
 
 
 @dataclass
@@ -24,6 +19,7 @@ class Design:
 
 
 def norm(name: str) -> str:
+    """Strip backslashes, so that Yosys's `\\bits[0].flop ` and OpenROAD's `bits\\[0\\].flop` match."""
     return name.replace("\\", "")
 
 
@@ -39,7 +35,7 @@ def read_text(path: Path, what: str) -> str:
     return text
 
 
-# --- Verilog (Yosys write_verilog -noattr -noexpr) ---------------------------------
+# Yosys write_verilog -noattr -noexpr
 
 NAME = re.compile(r"[^\d'(){}\[\],;.:=#][^(){},;:=#]*")   # a name, not a constant
 TOKEN = re.compile(r"\s+|//[^\n]*|/\*.*?\*/|(\\\S+|[\w$']+|[()\[\]{},;.:=#])|(.)", re.S)
@@ -153,7 +149,7 @@ def read_verilog(path: Path) -> Design:
     return d
 
 
-# --- DEF (as OpenROAD writes it) ---------------------------------------------------
+# DEF as OpenROAD writes it
 
 # - NAME MASTER [+ PLACED|FIXED|COVER|FIRM ( x y ) ORIENT | + UNPLACED | + SOURCE ...] ...
 COMPONENT = re.compile(r"- ([^\s+()*;-]\S*) ([A-Za-z_]\w*)((?: \+ (?:(?:PLACED|FIXED|COVER|FIRM)"
@@ -165,7 +161,7 @@ NET = re.compile(rf"- ([^\s+()*;-]\S*)((?: {CONNECTION.pattern})*)(?: \+ .*)?")
 
 
 def section(lines: list[str], name: str, path: Path) -> list[tuple[int, str]]:
-    """The entries of one section, each as (first line, text); the count must be the header's."""
+    """The entries of one section as (first line, text), as many as its header gives."""
     head = [n for n, l in enumerate(lines) if re.fullmatch(rf"{name} \d+ ;", l)]
     if len(head) != 1:
         raise CheckError(f"DEF {path}: {len(head)} {name} sections, not one")
@@ -214,8 +210,6 @@ def read_def(path: Path) -> Design:
                 d.pins[(inst, pin)] = net
     return d
 
-
-# --- LEF -----------------------------------------------------------------------------
 
 @dataclass
 class Macro:

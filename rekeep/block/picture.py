@@ -1,16 +1,11 @@
-"""A small PNG of a routed block drawn by KLayout from its GDS (for doc/block.md).
-
-Shows the n-well, li1 and the five metals, each in its own colour; nothing else.
-
-    python3 -m rekeep.block.picture build/block/6_final.gds doc/block.png [--size 900]
-"""
+"""PNG of a routed block drawn by KLayout."""
 import argparse
 import sys
 from pathlib import Path
 
 import klayout.lay as lay
 
-# (GDS layer, datatype): colour; the kit's layer numbers
+# n-well, li1 and met1 to met5 by the kit's GDS numbers
 COLOURS = {(64, 20): 0xd8d8ff, (67, 20): 0xb080ff, (68, 20): 0x4060ff, (69, 20): 0xff4040,
            (70, 20): 0x00a000, (71, 20): 0xff9000, (72, 20): 0x808080}
 

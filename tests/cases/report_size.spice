@@ -1,4 +1,4 @@
-* report_size: an inverter, for the results-table test
+* report_size inverter
 .subckt report_size A VGND VPWR Y
 X0 Y A VGND VGND sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
 X1 Y A VPWR VPWR sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15

@@ -1,4 +1,4 @@
-# abstract: a block's LEF as OpenROAD's write_abstract_lef gives it (a VIA rule, a PIN VPWR that uses it).
+# abstract: write_abstract_lef output with a VIA rule on PIN VPWR
 VERSION 5.8 ;
 BUSBITCHARS "[]" ;
 DIVIDERCHAR "/" ;

@@ -1,4 +1,4 @@
-* cells: hand-written .subckt lines (ports only) for the masters of clean.v, for rekeep/block/spice.py.
+* cells: .subckt ports of the masters of clean.v
 .subckt sky130_fd_sc_hd__nand2_1 A B VGND VNB VPB VPWR Y
 .ends
 .subckt sky130_fd_sc_hd__mux2_1 A0 A1 S VGND VNB VPB VPWR X

@@ -1,4 +1,4 @@
-# clean: the final DEF of clean.v as OpenROAD writes it (escaped names, routing, special nets); must pass.
+# clean: final DEF of clean.v as OpenROAD writes it
 VERSION 5.8 ;
 DIVIDERCHAR "/" ;
 BUSBITCHARS "[]" ;

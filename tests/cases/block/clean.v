@@ -1,4 +1,4 @@
-// clean: a small block as Yosys writes it (2 rdfxtp_1, 1 hdrsw_1, 2 aotap_1, 2 mux2_1, 1 nand2_1); every case is judged against it.
+// clean: a small block as Yosys writes it
 module tiny(clk, we, en, wdata, q, sleep, save, restore, sleep_ack);
   input clk;
   wire clk;

@@ -1,5 +1,4 @@
-# figures: a 10 x 8 um die, two rows of 20 sites (core 9.2 x 5.44 um), a 4-site cell, a 2-site cell
-# and a 1-site fill; net a runs 2 um on met1 and 3 um on met2, net b 1.5 um on met3; two straps.
+# figures: a small routed block for hand-worked figures
 VERSION 5.8 ;
 DIVIDERCHAR "/" ;
 BUSBITCHARS "[]" ;

@@ -1,4 +1,4 @@
-# figures: the sizes of the masters of figures.def.
+# figures: masters of figures.def
 VERSION 5.8 ;
 MACRO big
   CLASS CORE ;

@@ -1,4 +1,4 @@
-# kit: a hand-written stand-in for the kit LEF: the kit masters the cases use, one of them CLASS CORE WELLTAP.
+# kit: stand-in kit LEF with one WELLTAP
 VERSION 5.7 ;
 SITE unithd
   CLASS CORE ;

@@ -1,4 +1,4 @@
-# merge: one placed cell and one pin on met3, for rekeep/block/merge.py.
+# merge: one cell and one met3 pin
 VERSION 5.8 ;
 DIVIDERCHAR "/" ;
 BUSBITCHARS "[]" ;

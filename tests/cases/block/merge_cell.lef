@@ -1,4 +1,4 @@
-# merge_cell: the LEF of the one cell of merge.def (its layout is written by the test).
+# merge_cell: the cell of merge.def
 VERSION 5.8 ;
 MACRO cellA
   CLASS CORE ;

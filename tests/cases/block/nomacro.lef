@@ -1,4 +1,4 @@
-# nomacro: a kit LEF with a SITE and no MACRO; must fail.
+# nomacro: a SITE and no MACRO
 VERSION 5.7 ;
 SITE unithd
   CLASS CORE ;
