@@ -8,8 +8,7 @@ from rekeep.layout.magic import MagicError, rcfile
 
 
 def magic_rc() -> Path:
-    """Magic's start-up file for sky130A; a missing tool or kit fails the test (it is
-    never a pass or a skip)."""
+    """Magic's start-up file for sky130A. A missing tool or kit fails the test, never skips it."""
     if shutil.which("magic") is None:
         pytest.fail("magic is not installed")
     try:

@@ -1,4 +1,4 @@
-"""rekeep/layout/lefpins.py: a signal pin with met1 keeps met1 alone; its li1 goes under OBS."""
+"""LEF met1 pin tests."""
 from pathlib import Path
 
 import pytest

@@ -1,17 +1,12 @@
-"""The .mag writer: pure-Python checks, then a round trip through Magic."""
-import os
+""".mag writer tests."""
 import re
-import shutil
 import subprocess
-from pathlib import Path
 
 import pytest
 
 from rekeep.layout import row
 from rekeep.layout.mag import LayoutError, Mag
 from conftest import magic_rc
-
-
 
 
 def small_cell(name="rt_cell"):
@@ -50,6 +45,7 @@ def test_header_and_lef_properties():
         assert line in lines
 
 
+# Magic Tcl that prints the cell's box, ports and LEF properties
 TCL = """load {name} -silent
 select top cell
 puts "RK_BBOX [box values]"
@@ -66,6 +62,7 @@ quit -noprompt
 
 
 def test_round_trip_through_magic(tmp_path):
+    # write the cell and read it back in Magic
     rc = magic_rc()
     mag = small_cell()
     mag.write(tmp_path / "rt_cell.mag")
@@ -81,6 +78,7 @@ def test_round_trip_through_magic(tmp_path):
         assert len(found) == 1, f"{key}: {found}\n{out[-800:]}"
         return found[0].strip()
 
+    # compare Magic's view with the writer's
     boxes = [b for rects in mag.rects.values() for b in rects]
     extent = (min(b[0] for b in boxes), min(b[1] for b in boxes),
               max(b[2] for b in boxes), max(b[3] for b in boxes))

@@ -1,6 +1,5 @@
-"""rekeep.layout.magic.run: missing and garbled .mag fail with a message; a good cell builds."""
+"""Magic batch driver tests."""
 import importlib.util
-import os
 import re
 import shutil
 from pathlib import Path
@@ -12,8 +11,6 @@ from conftest import magic_rc
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases"
-
-
 
 
 def failure(mag: Path) -> str:
@@ -57,6 +54,7 @@ def test_unknown_layer(tmp_path):
 
 
 def test_good_cell_aotap_1(tmp_path):
+    # load the tap's generator and build it
     magic_rc()
     path = ROOT / "cells/sky130_rk_sc_hd__aotap_1/layout.py"
     spec = importlib.util.spec_from_file_location("aotap_1_layout", path)

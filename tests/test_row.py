@@ -1,4 +1,4 @@
-"""The row template against architecture section 1 (sky130_fd_sc_hd rows)."""
+"""Row template tests."""
 import pytest
 
 from rekeep.layout import row, rules

@@ -1,4 +1,4 @@
-"""Rule constants against "SkyWater SKY130 Process Design Rules", section "Periphery Rules"."""
+"""Design rule constant tests."""
 import re
 from pathlib import Path
 
@@ -6,7 +6,8 @@ import pytest
 
 from rekeep.layout import rules
 
-# (rule name in the manual, constant in rules.py, the manual's value in um or um2)
+# values read from "SkyWater SKY130 Process Design Rules", section "Periphery Rules":
+# (rule name, constant, value in um or um2)
 MANUAL = [
     ("li.1", "LI_W", 0.17),
     ("licon.1", "LICON_W", 0.17),

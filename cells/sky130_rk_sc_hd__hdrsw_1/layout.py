@@ -1,17 +1,4 @@
-"""sky130_rk_sc_hd__hdrsw_1: x1 (trickle) header switch, KAPWR to VIRTPWR.
-
-Left to right: SLEEPOUT NAND2, the railgood inverter, the rail detector (xkeep and xfb,
-xdetp over xdetn, the bias stack), the driver inverters (SLEEP -> sleep_b -> gate), and
-the 8-finger pfet_01v8_hvt switch over the long-channel bleeder. KAPWR is the met2 pin
-on the first met2 track, VIRTPWR the one on the last; the VPWR rail touches nothing.
-
-met1 tracks: KAPWR bus y 2.07-2.33 um; VIRTPWR bus (and the railgood and SLEEPOUT links
-further left) y 1.62-1.86 um; sleep_b y 1.045-1.275 um; det_ref, and sleep_b's first
-stretch from its driver, y 0.385-0.615 um. Met1 over the SLEEP pin is left free.
-Gate contacts sit in the band between the diffusions (polycont centre y = 1.16 um).
-
-    python cells/sky130_rk_sc_hd__hdrsw_1/layout.py OUTDIR   -> OUTDIR/NAME.mag
-"""
+"""sky130_rk_sc_hd__hdrsw_1 layout."""
 import sys
 from pathlib import Path
 
@@ -25,13 +12,17 @@ SITES = 34
 YN, YP = 0.235, 2.485          # nfet diffusion bottom, pfet diffusion top
 NWIN, PWIN = (0.335, 0.825), (1.545, 2.385)   # licon windows: li1 0.17 um from rails
 YPAD = 1.16                    # gate contacts between the diffusions
-Y_KAP, Y_VIR, Y_MID, Y_LOW = 2.20, 1.74, 1.16, 0.50   # mcon centres on the met1 tracks
+# met1 tracks: KAPWR bus, VIRTPWR bus (railgood and SLEEPOUT links further left), sleep_b,
+# det_ref (and sleep_b's first stretch)
+Y_KAP, Y_VIR, Y_MID, Y_LOW = 2.20, 1.74, 1.16, 0.50   # mcon centres
 KAP_BUS, VIR_BUS, MID_BUS, LOW_BUS = (2.07, 2.33), (1.62, 1.86), (1.045, 1.275), (0.385, 0.615)
 BIAS_BRIDGE = (0.73, 0.88)     # poly joining the bias gates, 0.075 um over their diffusion
 STRAP = (1.26, 1.41)           # switch gate strap, 0.075 um under the switch's diffusion
 NPC_BAND = (0.975, 1.345)      # licon.15: NPC 0.1 um round the contacts at YPAD
 LIC = 0.17                     # licon, mcon and li1 strip width
 
+
+# stack and wiring helpers
 
 def nstack(mag, x, pattern, w, l=0.15):
     return mos_stack(mag, "n", x, YN, pattern, w, l, cwin=NWIN, maxc=1)
@@ -67,8 +58,7 @@ def kapwr(mag, st, i):
 
 
 def inverter(mag, x, wn, wp):
-    """An inverter at x: n and p 'cgc' stacks, gates joined through the band, the
-    output on the left column (n drain up to p drain), VGND and KAPWR on the right."""
+    """An inverter on KAPWR at x, its output on the left column."""
     n = nstack(mag, x, "cgc", wn)
     p = pstack(mag, x, "cgc", wp)
     gate_poly(mag, n, 0, YN + wn - 0.05, YP - wp + 0.05)
@@ -87,73 +77,84 @@ def build():
     w = mag.width
     row.body_ports(mag)
 
-    # S1: SLEEPOUT = NAND2(sleep_b, railgood); OUT columns at both ends of the p stack
+    # draw the SLEEPOUT NAND2 (sleep_b, railgood)
     n1 = nstack(mag, 0.60, "cgsgc", 0.65)
     p1 = pstack(mag, 0.60, "cgcgc", [1.0, 0.42])
-    gate_poly(mag, n1, 0, 0.8, 1.62)          # join the n and p gates through the band
+    gate_poly(mag, n1, 0, 0.8, 1.62)
     gate_poly(mag, n1, 1, 0.8, 2.0)
     to_rail(mag, n1, 2)
     kapwr(mag, p1, 1)
-    li_v(mag, n1, 0, n1.li[0][0], p1.li[0][1])   # OUT: n drain up to p drain
-    li_v(mag, p1, 2, 1.655, p1.li[2][1])         # reach the OUT link below the KAPWR bus
+
+    # join SLEEPOUT's drains
+    li_v(mag, n1, 0, n1.li[0][0], p1.li[0][1])
+    li_v(mag, p1, 2, 1.655, p1.li[2][1])
     mcon(mag, col(p1, 0), Y_VIR)
     mcon(mag, col(p1, 2), Y_VIR)
     hline(mag, "metal1", col(p1, 0) - 0.145, col(p1, 2) + 0.145, VIR_BUS)
-    # sleep_b gate: contact left of the OUT strip, poly under it
+    out_pin = (col(n1, 0) - 0.085, 1.3, col(n1, 0) + 0.085, 1.47)
+
+    # contact sleep_b left of the output strip
     poly_contact(mag, 0.325, YPAD)
     mag.rect("poly", 0.325, 1.085, n1.gates[0][1], 1.235)
     mcon(mag, 0.325, Y_MID, vertical=False)
-    # railgood gate: contact right of the stack, li1 on to the railgood strip of S2
+
+    # contact railgood right of the stack
     x_rg = round(n1.gates[1][1] + 0.13, 3)
     poly_contact(mag, x_rg, YPAD)
     mag.rect("poly", n1.gates[1][0], 1.085, x_rg, 1.235)
-    out_pin = (col(n1, 0) - 0.085, 1.3, col(n1, 0) + 0.085, 1.47)
 
-    # S2: railgood = INV(det); railgood column on the left
+    # draw the railgood inverter
     b = round(max(n1.x1, p1.x1) + 0.27, 3)
     n2, p2 = inverter(mag, b, 0.42, 0.42)
     mag.rect("locali", x_rg, 1.075, col(n2, 0), 1.245)
-    mcon(mag, col(n2, 0), Y_VIR, vertical=False)   # railgood on to xkeep's gate
+    mcon(mag, col(n2, 0), Y_VIR, vertical=False)
 
-    # S3: detector. p: KAPWR | xkeep (railgood, L 2) | det | xdetp (VIRTPWR) | KAPWR
+    # draw the detector's pfets: KAPWR, xkeep, det, xdetp, KAPWR
     c = round(n2.x1 + 0.27, 3)
     p3 = pstack(mag, c, "cgcgc", 0.42, [2.0, 0.15])
     kapwr(mag, p3, 0)
     kapwr(mag, p3, 2)
-    # n: xfb under xkeep: KAPWR | xfb (det) | det_ref
+
+    # draw xfb under xkeep: KAPWR, xfb, det_ref
     n3a = nstack(mag, c, "cgc", 0.65)
-    li_v(mag, n3a, 0, n3a.li[0][0], p3.li[0][1])   # xfb drain to KAPWR
-    # n: det | xdetn (VIRTPWR) | det_ref (wide: VIRTPWR contact) | biasa | = | biasb |
-    #    VGND | bleeder (gate, L 2) | VIRTPWR
+    li_v(mag, n3a, 0, n3a.li[0][0], p3.li[0][1])
+
+    # draw the nfet row: det, xdetn, det_ref, biasa, biasb, VGND, bleeder, VIRTPWR
+    # det_ref is a wide region, to leave room for the VIRTPWR gate contact.
     n3b = nstack(mag, round(p3.gates[1][0] - 0.285, 3), "cgCg=gcgc", 0.42,
                  [0.15, 2.0, 2.0, 2.0])
     to_rail(mag, n3b, 3)
-    li_v(mag, n3b, 0, n3b.li[0][0], p3.li[1][1])   # det: n drain up to the p drains
-    # det gates (S2's inverter and xfb) by poly through the band, contact at the det strip
+    li_v(mag, n3b, 0, n3b.li[0][0], p3.li[1][1])
+
+    # join the det gates (railgood inverter, xfb) to the det strip
     gate_poly(mag, n3a, 0, 0.8, 1.235)
     x_detc = round(n3b.contacts[0] - 0.165, 3)
     mag.rect("poly", n2.gates[0][0], 1.085, x_detc, 1.235)
     poly_contact(mag, x_detc, YPAD)
     mag.rect("locali", x_detc, 1.075, col(n3b, 0), 1.245)
-    # xkeep gate (railgood) contact below its diffusion, on the railgood met1 link
+
+    # contact xkeep's gate below its diffusion, on the railgood link
     x_keep = round(n3a.contacts[0] + LIC + 0.17 + 0.165, 3)
     mag.rect("poly", x_keep - 0.165, 1.8, x_keep + 0.165, 2.0)
     poly_contact(mag, x_keep, Y_VIR)
     mcon(mag, x_keep, Y_VIR, vertical=False)
     hline(mag, "metal1", b, x_keep + 0.185, VIR_BUS)
-    # xdetp/xdetn share one VIRTPWR gate; contact right of it, li1 up to the VIRTPWR bus
+
+    # contact the shared xdetp and xdetn gate up to the VIRTPWR bus
     gate_poly(mag, n3b, 0, 0.6, 2.2)
     x_det = round(n3b.gates[0][1] + 0.13, 3)
     poly_contact(mag, x_det, YPAD)
     mag.rect("locali", x_det - 0.085, YPAD, x_det + 0.085, Y_VIR + 0.085)
     mcon(mag, x_det, Y_VIR, vertical=False)
-    # det_ref: xfb source to the wide det_ref column, on met1
+
+    # join det_ref on met1
     mcon(mag, col(n3a, 1), Y_LOW, vertical=False)
     mcon(mag, col(n3b, 1), Y_LOW, vertical=False)
     hline(mag, "metal1", col(n3a, 1) - 0.145, col(n3b, 1) + 0.145, LOW_BUS)
-    # bias stack gates (sleep_b) bridged low, just over the diffusion, so the switch's
-    # gate strap can pass above them; their contact, on the sleep_b track, sits at the
-    # left end of biasa, 0.21 um clear of the VIRTPWR contact's poly (poly.2)
+
+    # bridge the bias gates and contact them to sleep_b
+    # The bridge runs low, just over the diffusion, so the switch's gate strap passes above
+    # it; the contact stands 0.21 um clear of the VIRTPWR contact's poly (poly.2).
     gate_poly(mag, n3b, 1, 0.6, BIAS_BRIDGE[1])
     gate_poly(mag, n3b, 2, 0.6, BIAS_BRIDGE[1])
     mag.rect("poly", n3b.gates[1][0], BIAS_BRIDGE[0], n3b.gates[2][1], BIAS_BRIDGE[1])
@@ -161,15 +162,18 @@ def build():
     mag.rect("poly", x_bias - 0.165, BIAS_BRIDGE[0], x_bias + 0.165, YPAD)
     poly_contact(mag, x_bias, YPAD)
     mcon(mag, x_bias, Y_MID, vertical=False)
-    # bleeder: drain li1 up to the VIRTPWR bus, gate up to the switch's gate strap
+
+    # tie the bleeder's drain to VIRTPWR and its gate to the switch strap
     li_v(mag, n3b, 4, n3b.li[4][0], Y_VIR + 0.085)
     mcon(mag, col(n3b, 4), Y_VIR, vertical=False)
     gate_poly(mag, n3b, 3, 0.6, STRAP[1])
 
-    # S4: the switch, over the bias stack: 8 fingers, KAPWR on even columns and VIRTPWR
-    # on odd; its gate strap starts 0.21 um past the bias contact's poly (poly.2)
+    # draw the 8-finger switch over the bias stack
+    # Its gate strap starts 0.21 um past the bias contact's poly (poly.2).
     f = round(max(p3.x1 + 0.27, x_bias + 0.165 + 0.21 - 0.285), 3)
     sw = pstack(mag, f, "c" + "gc" * 8, 1.0)
+
+    # tie even columns to KAPWR, odd to VIRTPWR
     for i in range(9):
         if i % 2 == 0:
             kapwr(mag, sw, i)
@@ -178,11 +182,11 @@ def build():
     for i in range(8):
         gate_poly(mag, sw, i, STRAP[0], STRAP[1] + 0.05)
 
-    # S5: gate = INV(sleep_b), output column on its left; the switch gate contact stands
-    # 0.17 um left of that column, joined to it by one li1 bridge, and the strap runs
-    # from it over the bleeder to the switch
+    # draw the gate inverter (sleep_b to gate)
     e = round(n3b.x1 + 0.55, 3)
     n5, p5 = inverter(mag, e, 0.65, 1.0)
+
+    # join its output to the switch gate strap over the bleeder
     x_g = round(e - 0.275, 3)
     poly_contact(mag, x_g, YPAD)
     mag.rect("locali", x_g, 1.075, col(n5, 0), 1.245)
@@ -190,22 +194,27 @@ def build():
     x_in2 = round(n5.gates[0][1] + 0.13, 3)
     poly_contact(mag, x_in2, YPAD)
 
-    # S6: sleep_b = INV(SLEEP), output column on its left facing S5's input; sleep_b
-    # goes left on its own met1 track; the SLEEP contact is on the right, under free met1
+    # draw the sleep_b inverter (SLEEP to sleep_b)
     d = round(n5.x1 + 0.27, 3)
     n4, p4 = inverter(mag, d, 0.65, 0.65)
+
+    # run sleep_b to the gate inverter and left on its own track
     mag.rect("locali", x_in2, 1.075, col(n4, 0), 1.245)
     mcon(mag, col(n4, 0), Y_MID, vertical=False)
-    hline(mag, "metal1", 0.18, col(n4, 0) + 0.145, MID_BUS)       # sleep_b track
+    hline(mag, "metal1", 0.18, col(n4, 0) + 0.145, MID_BUS)
+
+    # contact SLEEP under free met1
     x_sleep = round(n4.gates[0][1] + 0.13, 3)
     poly_contact(mag, x_sleep, YPAD)
     sleep_pin = (x_sleep - 0.085, 1.075, x_sleep + 0.085, 1.245)
 
-    # supplies: KAPWR bus to the first met2 track, VIRTPWR bus to the last
+    # draw the KAPWR and VIRTPWR buses
     hline(mag, "metal1", 0.10, w - 0.10, KAP_BUS)
     hline(mag, "metal1", x_det - 0.145, w - 0.10, VIR_BUS)
+
+    # drop the buses to the met2 pins, first and last track
+    # The KAPWR via sits inside the pin's 0.55 to 2.17 um, so its met1 jogs up to the bus.
     xk, xv = row.m2_track(0, w), row.m2_track(-1, w)
-    # the KAPWR via sits inside the pin's 0.55-2.17 um, met1 jogs up to the bus
     via1_stack(mag, xk, 1.90, m1=(0.13, 0.16))
     mag.rect("metal1", xk - 0.13, 1.74, xk + 0.13, KAP_BUS[1])
     via1_stack(mag, xv, Y_VIR, m1=(0.13, 0.16))
@@ -214,10 +223,12 @@ def build():
         mag.rect("metal2", *box)
         mag.port(net, "metal2", box, "power", "inout")
 
-    # n+ poly cut (NPC) as the kit's rows draw it: a full-width band between the
-    # diffusions, so it meets the neighbours' band; widened up to xkeep's contact
+    # set the NPC band, widened up to xkeep's contact
+    # A full-width band between the diffusions, as the kit draws it, meets the neighbours'.
     mag.prop("MASKHINTS_NPC", row.bands(w, NPC_BAND) + " " + " ".join(
         str(round(v / 0.005)) for v in (x_keep - 0.265, NPC_BAND[0], x_keep + 0.265, Y_VIR + 0.185)))
+
+    # label the signal pins
     mag.port("SLEEP", "locali", sleep_pin, "signal", "input")
     mag.port("SLEEPOUT", "locali", out_pin, "signal", "output")
     return mag

@@ -1,25 +1,4 @@
-"""sky130_rk_sc_hd__rdfxtp_1: retention D flip-flop with a balloon latch on KAPWR.
-
-Five diffusion chains, left to right (n row under p row; a gate column is shared
-where the n and p devices take one net, split where they take two), in SEQ:
-  BL5..BL2   SAVE_B inverter, balloon feedback, save gate (s2 to b)
-  BR2, BR1   balloon inverter, RESTORE_B inverter
-  BR3..BR7   restore gate (bb to s1), slave feedback, Q inverter
-  C1, SI     second clock inverter, slave inverter
-  M1..M7     slave gate, master, D inverter, CLK inverter
-The two KAPWR contacts (bl_k, br_k) sit in the first two chains, near the pin.
-Wiring: a drain whose n and p contacts share a column is one li1 strip through the
-band between the rows; gate contacts sit in the band at fixed heights (PAD_Y) with an
-mcon to the met1 track at that height; nets run on five met1 tracks (TRACK: T1 over the
-nfet contacts, L, M, H, and HH under the KAPWR bus, which no HH contact may sit beside).
-Where a transmission gate and a clocked inverter share a column pair with crossed
-controls (SAVE, RESTORE and the master's clocks), one control crosses in poly (JOGS).
-KAPWR is the met2 pin on the first met2 track; a met1 bus under the VPWR rail takes it to
-the KAPWR contacts. The routes of every net are in ROUTES; spacings that the rules of
-place() do not cover are in EXTRA, each the least, in 5 nm steps, that Magic's DRC passes.
-
-    python cells/sky130_rk_sc_hd__rdfxtp_1/layout.py OUTDIR   -> OUTDIR/NAME.mag
-"""
+"""sky130_rk_sc_hd__rdfxtp_1 layout."""
 import sys
 from pathlib import Path
 
@@ -30,21 +9,24 @@ from rekeep.layout.mag import LayoutError
 NAME = "sky130_rk_sc_hd__rdfxtp_1"
 PORTS = "CLK D SAVE RESTORE KAPWR VGND VNB VPB VPWR Q"
 
-YN, YP = 0.235, 2.485          # nfet diffusion bottom, pfet diffusion top (poly.8
-                               # endcaps 0.105 um inside the cell: poly.2 to a flipped row)
+# Keep the poly.8 endcaps 0.105 um inside the cell, for poly.2 to a flipped row.
+YN, YP = 0.235, 2.485          # nfet diffusion bottom, pfet diffusion top
 NWIN, PWIN = (0.335, 0.56), (2.165, 2.39)   # one licon a column
 N_TOP, P_BOT = 0.655, 2.065    # edges of the 0.42 um devices
-# gate-contact heights (polycont centres)
+
+# gate contact heights (polycont centres)
 PAD_Y = {"L": 0.945, "Lj": 0.93, "M": 1.245, "H": 1.605, "HH": 1.745, "m": 1.165}
-# met1 track centres: T1 over the nfet contacts, L M H in the band, HH a wire under the
-# KAPWR bus (no pad where an H pad is near)
+
+# met1 track centres: T1 over the nfet contacts, L M H in the band, HH under the KAPWR bus
+# An HH pad must not stand where an H pad is near.
 TRACK = {"T1": 0.495, "L": 0.865, "M": 1.235, "H": 1.605, "HH": 1.93}
 KAP_BUS = (2.20, 2.34)
+
 # poly crossing of a crossed pair: low at the first column, a 25 nm step up half-way
 JOG_A, JOG_B = (1.25, 1.40), (1.275, 1.425)
 
-# The cell left to right. c:NAME a contact column, g:NAME a gate, - a series region,
-# | a break between chains.
+# five chains, left to right: c:NAME a contact column, g:NAME a gate, - a series region,
+# | a break
 SEQ = """
 c:save_b g:BL5 c:bl_k g:BL4 - g:BL3 c:b g:BL2 c:s2a |
 c:bb2 g:BR2 c:br_k g:BR1 c:restore_b |
@@ -52,14 +34,20 @@ c:bb g:BR3 c:s1 g:BR4 - g:BR5 - g:BR6 c:br_v g:BR7 c:q |
 c:clkp g:C1 c:c_v g:SI c:s2b |
 c:s1m g:M1 c:m2 g:M2 c:m_v1 g:M3 - g:M4 c:m1 g:M5 c:dn g:M6 c:m_v2 g:M7 c:clkn
 """
+
+# Q inverter widths, 0.42 um elsewhere
 WN = {"BR7": 0.65}
 WP = {"BR7": 1.0}
+
+# drains whose n and p contacts share a column, joined by one li1 strip through the band
 STRIPS = "save_b b s2a bb2 restore_b bb s1 q clkp s2b s1m m2 m1 dn clkn".split()
-# a strip at a chain's end runs through the band this far outward (um, + is right), into
-# the break, so the gate beside it may stand closer; two across one break keep li.3
+
+# strips at a chain's end, moved outward into the break (um, + is right)
+# The gate beside such a strip may then stand closer; two strips across one break keep li.3.
 OUT = {"s2a": 0.09, "bb2": -0.09, "restore_b": 0.09, "bb": -0.09, "q": 0.09, "clkp": -0.09,
        "s2b": 0.09, "s1m": -0.09}
-# gate contacts: gate -> [(part, level)]; part n (the nfet's gate), p, or s (shared)
+
+# gate contacts: gate -> [(part, level)], part n (the nfet's gate), p, or s (shared)
 PADS = {
     "BL5": [("s", "H")], "BL4": [("s", "M")], "BL3": [("n", "Lj"), ("p", "H")],
     "BL2": [("p", "HH")],
@@ -71,17 +59,23 @@ PADS = {
     "M4": [("n", "Lj"), ("p", "H")], "M5": [("p", "HH")], "M6": [("s", "M")],
     "M7": [("s", "M")],
 }
-# crossed pairs: the nfet gate of the first and the pfet gate of the second are one
-# net, joined by poly through the band; the other net's contacts sit below and above
+
+# crossed pairs (SAVE, RESTORE, the master's clocks): the first's nfet gate and the
+# second's pfet gate are one net, joined by poly through the band
 JOGS = [("BL2", "BL3"), ("BR3", "BR4"), ("M5", "M4")]
-# pads drawn with the poly's long side across (0.33 wide, 0.27 high), where the crossing
-# leaves little height
+
+# pads drawn 0.33 wide and 0.27 high, where the crossing leaves little height
 WIDE = {("BL2", "HH"), ("BL3", "Lj"), ("BR3", "HH"), ("BR4", "Lj"), ("M5", "HH"), ("M4", "Lj")}
-# li1 at a gate's column (y0, y1): a crossed pair's upper contact down to the L track,
-# and contacts that meet the HH track
+
+# li1 stubs at a gate's column (y0, y1): a crossed pair's upper contact down to the L
+# track, and contacts up to the HH track
 STUBS = {"BL2": (0.78, 1.91), "BR3": (0.78, 2.015), "M5": (0.78, 1.91),
          "BR2": (1.58, 2.015), "M2": (1.58, 2.015), "SI": (1.58, 2.015)}
-EXTRA = {"br_v": 0.23, "br_k": 0.2, "b": 0.055, "restore_b": 0.055, "clkp": 0, "m1": 0.055, "m_v1": 0.1, "SI": 0.05, "M1": 0.055, "s1": 0.09, "BR4": 0.055, "C1": 0.09}   # item -> extra space before it (um)
+
+# extra space before an item (um) where place() has no rule for it
+# Each value is the least, in 5 nm steps, that Magic's DRC passes.
+EXTRA = {"br_v": 0.23, "br_k": 0.2, "b": 0.055, "restore_b": 0.055, "clkp": 0, "m1": 0.055,
+         "m_v1": 0.1, "SI": 0.05, "M1": 0.055, "s1": 0.09, "BR4": 0.055, "C1": 0.09}
 X0 = 0.175                     # first licon (diffusion 0.135 um from the left edge)
 
 
@@ -121,12 +115,11 @@ def band_shapes(g):
     return out
 
 
-SPACE = {"poly": 0.21, "li": 0.17}
+SPACE = {"poly": 0.21, "li": 0.17}     # poly.2, li.3
 
 
 def gate_pitch(g1, g2):
-    """Least centre distance of two neighbouring gates for their shapes in the band
-    (poly.2 between poly, li.3 between the pads' li1)."""
+    """Least centre distance of two neighbouring gates by their shapes in the band."""
     d = 0.0
     for l1, h1, a0, a1 in band_shapes(g1):
         for l2, h2, b0, b1 in band_shapes(g2):
@@ -143,24 +136,25 @@ def has_li(g):
 
 
 def strip_gap(g, c):
-    """Least distance from gate g's centre to the centre of the contact column c beside
-    it: its contacts' li1 keeps li.3 from the strip in the band (0.34 um from the strip,
-    which OUT may move away), and a stub up to the HH track keeps li.3 corner to corner
-    from the contact's own li1 above the pfets (0.095 um lower: 0.315 um on the grid)."""
+    """Least distance from gate g's centre to the centre of contact column c beside it.
+
+    Pads keep li.3 from the strip in the band, 0.34 um less OUT. A stub up to the HH track
+    also keeps li.3 corner to corner from the contact's own li1 above the pfets, 0.315 um.
+    """
     band = 0.34 - abs(OUT.get(c, 0.0))
     own = 0.315 if STUBS.get(g, (0, 0))[1] > 1.94 else 0.215
     return max(band, own)
 
 
 def place():
-    """x of every item: licon columns and gate left edges, by the periphery rules and
-    the band's: a gate contact's li1 keeps li.3 from a drain strip, neighbouring gates
-    keep poly.2 and li.3 between their band shapes."""
+    """Place SEQ left to right: x by name, the chain items, and the last diffusion edge."""
     x, prev, out, items = X0, None, {}, []
     last_gate = last_c = None
     for tok in SEQ.split():
         kind, _, name = tok.partition(":")
         extra = EXTRA.get(name, 0.0)
+
+        # place a contact column
         if kind == "c":
             if prev == "g":
                 x += 0.055                      # licon.11
@@ -173,6 +167,8 @@ def place():
             items.append(("c", name, x))
             x += 0.17
             prev, last_c = "c", name
+
+        # place a gate
         elif kind == "g":
             x += 0.055 if prev == "c" else 0.0
             if prev == "c" and last_c in STRIPS and has_li(name):
@@ -184,6 +180,8 @@ def place():
             items.append(("g", name, x))
             x += 0.15
             prev, last_gate = "g", name
+
+        # place a series region or a break
         elif kind == "-":
             x = round(x + 0.21 + extra, 3)       # poly.2
             items.append(("-",))
@@ -198,6 +196,8 @@ def place():
 
 
 class Cell:
+    """The cell's placed n and p chains, and drawing helpers."""
+
     def __init__(self):
         self.pos, items, xend = place()
         sites = int((xend + 0.135) / row.SITE - 1e-9) + 1     # diffusion 0.135 um from the right edge
@@ -208,7 +208,6 @@ class Cell:
         self.n = chain(self.mag, "n", YN, n_it, cwin=NWIN)
         self.p = chain(self.mag, "p", YP, p_it, cwin=PWIN)
 
-    # x of a contact column's centre, or of a gate's centre
     def x(self, name):
         """x of a gate's centre, or of a contact column's strip in the band (OUT)."""
         if name in self.n.contacts:
@@ -260,6 +259,7 @@ def X(c, ref):
 
 
 def draw_routes(c):
+    """Draw every net of ROUTES."""
     for net, steps in ROUTES.items():
         for st in steps:
             op = st[0]
@@ -279,6 +279,7 @@ def draw_routes(c):
                 raise LayoutError(f"{NAME}: unknown route step {st!r}")
 
 
+# routes by net, steps as draw_routes reads them
 ROUTES = {
     "SAVE": [("mc", "BL3", "H"), ("mc", "BL5", "H"), ("m1", "H", "BL5", "BL3")],
     "save_b": [("mc", "BL2", "L"), ("mc", "BL3", "L"), ("mc", "save_b", "L"),
@@ -300,6 +301,8 @@ ROUTES = {
     "m2": [("mc", "m2", "M"), ("mc", "M3", "M"), ("m1", "M", "m2", "M3")],
     "m1": [("mc", "M2", "HH"), ("mc", "m1", "HH"), ("m1", "HH", "M2", "m1")],
 }
+
+# input pins on their gate contacts
 PINS = {"SAVE": "BL5", "RESTORE": "BR1", "D": "M6", "CLK": "M7"}
 
 
@@ -307,7 +310,8 @@ def build(draft=False):
     c = Cell()
     mag = c.mag
     c.pos["XB"] = c.pos["BR5"]                 # BR5's riser, as a route point with a 0.07 um end
-    # gate poly through the band, gate contacts and li1 stubs
+
+    # draw gate poly through the band and the gate contacts
     for g, pads in PADS.items():
         parts = {part for part, _ in pads}
         for part, level in pads:
@@ -321,8 +325,12 @@ def build(draft=False):
                     c.gate_poly(g, "n", N_TOP, y)
                 else:
                     c.gate_poly(g, "p", y, P_BOT)
+
+    # draw the li1 stubs
     for g, (y0, y1) in STUBS.items():
         c.li_v(c.x(g), y0, y1)
+
+    # cross the paired gates in poly
     for a, b in JOGS:
         for part, level in PADS.get(b, []):
             if part == "p":                 # the crossing net's own contact: no notch
@@ -334,10 +342,13 @@ def build(draft=False):
         c.rect("poly", min(xa, xm) - 0.075, JOG_A[0], max(xa, xm) + 0.075, JOG_A[1])
         c.rect("poly", min(xm, xb) - 0.075, JOG_B[0], max(xm, xb) + 0.075, JOG_B[1])
         c.gate_poly(b, "p", JOG_B[0], P_BOT)
+
+    # draw the drain strips and the routes
     for s in STRIPS:
         c.strip(s)
     draw_routes(c)
-    # KAPWR: met1 bus under the VPWR rail from the pin's via1 to the two KAPWR contacts
+
+    # run KAPWR from the met2 pin to its two contacts, on a met1 bus under the VPWR rail
     w = mag.width
     xk = row.m2_track(0, w)
     for k in ("bl_k", "br_k"):
@@ -351,14 +362,16 @@ def build(draft=False):
     box = (xk - 0.13, 0.55, xk + 0.13, 2.17)
     mag.rect("metal2", *box)
     mag.port("KAPWR", "metal2", box, "power", "inout")
-    # supplies on the rails: VGND n contacts down, VPWR p contacts up
+
+    # tie the other supply contacts to the rails
     for k in c.n.contacts:
         if k not in STRIPS:
             x = c.x(k)
             c.li_v(x, 0.0, c.n.li[k][1])
             if k not in ("bl_k", "br_k"):
                 c.li_v(x, c.p.li[k][0], row.HEIGHT)
-    # pins: li1 gate contacts, and Q on its drain strip
+
+    # label the pins, Q on its drain strip
     for net, g in PINS.items():
         x, y = c.x(g), PAD_Y[PADS[g][0][1]]
         mag.port(net, "locali", (x - 0.085, y - 0.165, x + 0.085, y + 0.165), "signal", "input")

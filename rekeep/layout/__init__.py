@@ -1,1 +1,1 @@
-"""Layout generator: rules, .mag writer, devices, row template, Magic batch driver."""
+"""sky130_rk_sc_hd layout generator."""

@@ -1,16 +1,13 @@
-"""Devices and contacts drawn in Magic's sky130A layer names.
-
-A MOS stack is one diffusion strip crossed by gates, with shared source/drain regions
-between them: contacted regions ('c') carry a licon column, plain ones ('-') join two
-gates in series. All sizes in um; rule names are those of rules.py.
-"""
+"""MOS stacks, contacts and taps."""
 from __future__ import annotations
 
+import math
 from dataclasses import dataclass, field
 
 from . import rules as R
 from .mag import UNIT_UM, LayoutError, Mag
 
+# diffusion, contact and device layer of each kind
 _DEVICE = {"n": ("ndiff", "ndiffc", "nmos"),
            "p": ("pdiff", "pdiffc", "pmoshvt"),
            "plvt": ("pdiff", "pdiffc", "pmos")}
@@ -19,8 +16,7 @@ _TAP = {"n": ("nsubdiff", "nsubdiffcont"), "p": ("psubdiff", "psubdiffcont")}
 
 def licon_column(mag: Mag, layer: str, x0: float, y0: float, y1: float, enc: float,
                  maxn: int | None = None) -> list:
-    """As many licons (0.17 um, licon.1/.2) as fit in y0..y1 with `enc` left at each
-    end, at most maxn, centred."""
+    """As many licons as fit in y0..y1 with `enc` at each end, at most maxn, centred."""
     span = (y1 - y0) - 2 * enc
     n = int((span + R.LICON_S + 1e-9) // (R.LICON_W + R.LICON_S))
     if maxn is not None:
@@ -46,11 +42,10 @@ def tap_column(mag: Mag, kind: str, x0, y0, x1, y1, contacts: int) -> None:
 
 
 def via1_stack(mag: Mag, xc: float, yc: float, li=None, m1=(0.13, 0.18)) -> None:
-    """mcon, a met1 pad and via1 centred on (xc, yc); li gives the li1 under the mcon.
+    """A met1 pad and via1 centred on (xc, yc), with an mcon where li1 lies under it (li).
 
-    met1 pad 0.26 x 0.36 um: mcon enclosure 0.045/0.095 (m1.4, m1.5), via enclosure
-    0.055/0.105 (via.4a, via.5a), area 0.094 um2 (m1.6). Magic draws via1 as its cut
-    plus the 0.055 um metal enclosure, a 0.26 um square.
+    The default met1 pad, 0.26 x 0.36 um, meets m1.4, m1.5, via.4a, via.5a and m1.6.
+    Magic's via1 is its cut plus the 0.055 um metal enclosure, a 0.26 um square.
     """
     h = R.MCON_W / 2
     if li is not None:
@@ -62,8 +57,8 @@ def via1_stack(mag: Mag, xc: float, yc: float, li=None, m1=(0.13, 0.18)) -> None
 
 @dataclass
 class Stack:
-    """Where a drawn MOS stack put things: gates (x0, x1), and for each source/drain
-    region its contact column's x0 (None where uncontacted) and its li1 span (y0, y1)."""
+    """Gate spans (x0, x1) of a drawn stack, and per source/drain region its licon
+    column's x0 and li1 span (y0, y1), None where uncontacted."""
     gates: list = field(default_factory=list)
     contacts: list = field(default_factory=list)
     li: list = field(default_factory=list)
@@ -75,15 +70,16 @@ def mos_stack(mag: Mag, kind: str, x0: float, yref: float, pattern: str, w, l=0.
               cwin=None, maxc: int = 3) -> Stack:
     """One diffusion strip from x0 crossed by gates, in the order of `pattern`.
 
-    Pattern letters: 'c' a contacted source/drain, 'C' a contacted one 0.3 um wider
-    (room for a poly pad beside a gate), '-' an uncontacted series region (poly.2),
-    '=' an uncontacted one as wide as 'c' (so gates line up with a contacted stack),
-    's' one as wide as a contacted region between gates of unequal width (which
-    steps), 'g' a gate. w and l are one value or one per gate. nfets ('n') stand on yref
-    (their bottom edge), pfets ('p') hang from it (their top edge). Each region is
-    as tall as the wider of its gates. cwin = (y0, y1) keeps licons inside a window;
-    maxc caps the licons per column. Gate poly ends at the endcap (poly.8); the
-    caller extends it to its contacts.
+    Pattern letters:
+      g  a gate
+      c  a contacted source/drain
+      C  a contacted one 0.3 um wider, room for a poly pad beside a gate
+      -  an uncontacted series region (poly.2)
+      =  an uncontacted one as wide as c, so gates line up with a contacted stack
+      s  an uncontacted one as wide as a stepped c between gates of unequal width
+    w and l are one value or one per gate. nfets stand on yref, pfets hang from it.
+    cwin = (y0, y1) keeps licons inside a window, maxc caps the licons per column.
+    Gate poly stops at the poly.8 endcap; the caller extends it to its contacts.
     """
     diff, cont, dev = _DEVICE[kind]
     ng = pattern.count("g")
@@ -99,6 +95,7 @@ def mos_stack(mag: Mag, kind: str, x0: float, yref: float, pattern: str, w, l=0.
     def span(width):
         return (round(yref - width, 3), yref) if top else (yref, round(yref + width, 3))
 
+    # draw the regions left to right
     st = Stack(x0=x0)
     x = x0
     gi = 0
@@ -111,9 +108,8 @@ def mos_stack(mag: Mag, kind: str, x0: float, yref: float, pattern: str, w, l=0.
             extra = 0.3 if ch == "C" else 0.0
             step = left_w and right_w and left_w != right_w
             if step:
-                # between gates of unequal width the diffusion steps down, the tall part
-                # ending 0.04 um past the licons (licon.5a) and 0.075 um short of the
-                # narrower gate's poly (poly.4)
+                # The diffusion steps down between gates of unequal width, so widen the
+                # region to keep licon.5a past the licons and poly.4 to the narrow gate.
                 extra = round(extra + R.DIFF_ENC_LICON + R.POLY_S_DIFF - R.LICON_S_GATE, 3)
             # licons sit next to the left gate, or next to the wider one where they step
             toward_right = step and right_w > left_w
@@ -150,11 +146,12 @@ def mos_stack(mag: Mag, kind: str, x0: float, yref: float, pattern: str, w, l=0.
 
 def _contact_diff(mag: Mag, diff: str, x0: float, x1: float, xc: float, lw: float, rw: float,
                   span) -> tuple:
-    """Diffusion of a contacted region x0..x1 whose licon column starts at xc, between
-    gates of widths lw and rw (0 where the strip ends). Where the two differ, the
-    narrower width spans the region and the wider one starts or ends 0.04 um past the
-    licons (licon.5a), so the step keeps poly.4 from the narrower gate. Returns the wider
-    span (y0, y1), in which the licons go."""
+    """Diffusion of a contacted region x0..x1 with licons from xc, between gates of
+    widths lw and rw (0 at a strip's end); returns the wider span (y0, y1).
+
+    Where the widths differ, the wider part ends 0.04 um past the licons (licon.5a), so
+    the step keeps poly.4 from the narrower gate.
+    """
     y0, y1 = span(max(lw, rw))
     if lw and rw and lw != rw:
         n0, n1 = span(min(lw, rw))
@@ -170,8 +167,7 @@ def _contact_diff(mag: Mag, diff: str, x0: float, x1: float, xc: float, lw: floa
 
 def _contact_column(mag: Mag, cont: str, xc: float, y0: float, y1: float, cwin,
                     maxc: int) -> tuple:
-    """Licons from xc in the diffusion span y0..y1 (licon.5c above and below, inside cwin
-    where given) and their li1 (li.5); returns the li1's (y0, y1)."""
+    """Licons from xc in the diffusion span y0..y1 and their li1; returns the li1's (y0, y1)."""
     lo, hi = y0 + R.DIFF_ENC_LICON_2, y1 - R.DIFF_ENC_LICON_2
     if cwin:
         lo, hi = max(lo, cwin[0]), min(hi, cwin[1])
@@ -183,12 +179,11 @@ def _contact_column(mag: Mag, cont: str, xc: float, y0: float, y1: float, cwin,
 
 
 def mcon(mag: Mag, xc: float, yc: float, vertical: bool = True) -> None:
-    """An mcon on li1 with its met1 pad: 0.03 um round it, 0.06 um along one axis
-    (m1.4, m1.5); li1 is the caller's (ct.4 asks for no more than the mcon)."""
+    """An mcon with its met1 pad (m1.4, m1.5); the li1 under it is the caller's."""
     h = R.MCON_W / 2
     mag.rect("viali", xc - h, yc - h, xc + h, yc + h)
     a = h + R.M1_ENC_MCON
-    # long enough for the least met1 area (m1.6) when the pad stands alone
+    # stretch a lone pad to the m1.6 area
     b = max(h + R.M1_ENC_MCON_2, _snap_up(R.M1_AREA / (2 * a) / 2))
     if vertical:
         mag.rect("metal1", xc - a, yc - b, xc + a, yc + b)
@@ -210,7 +205,6 @@ def poly_contact(mag: Mag, xc: float, yc: float, horizontal: bool = True) -> Non
 
 
 def _snap_up(v: float) -> float:
-    import math
     return round(math.ceil(v / R.GRID - 1e-9) * R.GRID, 3)
 
 
@@ -220,25 +214,22 @@ def _snap(v: float) -> float:
 
 @dataclass
 class Chain:
-    """Where `chain` put things: gate x spans by name, contact-column x0 by name."""
-    gates: dict = field(default_factory=dict)      # name -> (x0, x1)
-    contacts: dict = field(default_factory=dict)   # name -> licon column x0 (n or p)
-    li: dict = field(default_factory=dict)         # name -> (y0, y1) of the contact's li1
+    """Gate spans (x0, x1), licon column x0 and li1 span (y0, y1) of a chain, by name."""
+    gates: dict = field(default_factory=dict)
+    contacts: dict = field(default_factory=dict)
+    li: dict = field(default_factory=dict)
 
 
 def chain(mag: Mag, kind: str, yref: float, items: list, cwin=None, maxc: int = 1) -> Chain:
-    """One diffusion row drawn from a list of placed items, left to right.
+    """One diffusion row drawn from placed items, left to right.
 
-    items: ('c', name, x0) a contacted region whose licon column starts at x0;
-           ('g', name, x0, w) a gate of width w (l = 0.15) from x0;
-           ('-',) an uncontacted series region;
-           ('|',) a break: the diffusion ends after the last item and starts again.
-    A contacted region at a strip's end reaches licon.5a (0.04 um) past its licons, the
-    caller's contact window leaving licon.5c's 0.06 um above and below; between gates it
-    spans gate to gate. Regions take the width of the wider neighbouring gate: where
-    two gates differ, the narrow one's diffusion is drawn up to its next licon and the
-    wide one's from 0.04 um before its licons (licon.5a). nfets ('n') stand on yref,
-    pfets hang from it. The caller places x so that licon.11 and poly.4 hold.
+    Items:
+      ('c', name, x0)      a contacted region, licon column from x0
+      ('g', name, x0, w)   a gate of width w and length 0.15 from x0
+      ('-',)               an uncontacted series region
+      ('|',)               a break in the diffusion
+    nfets stand on yref, pfets hang from it. The caller's x must already keep licon.11
+    and poly.4; nothing here moves an item.
     """
     diff, cont, dev = _DEVICE[kind]
     top = kind != "n"
@@ -247,6 +238,7 @@ def chain(mag: Mag, kind: str, yref: float, items: list, cwin=None, maxc: int = 
     def span(width):
         return (round(yref - width, 3), yref) if top else (yref, round(yref + width, 3))
 
+    # split the items at the breaks
     strips, cur = [], []
     for it in items:
         if it[0] == "|":
@@ -255,10 +247,11 @@ def chain(mag: Mag, kind: str, yref: float, items: list, cwin=None, maxc: int = 
         else:
             cur.append(it)
     strips.append(cur)
+
+    # draw each strip
     for st in strips:
         if not st:
             continue
-        gates = [it for it in st if it[0] == "g"]
         for i, it in enumerate(st):
             if it[0] == "g":
                 _, name, gx, w = it

@@ -1,11 +1,4 @@
-"""A signal pin that reaches met1 is a met1 pin in LEF; its li1 is an obstruction.
-
-Magic's `lef write` puts every layer of a labelled net in its PORT. The kit's LEF gives a pin
-that has met1 (RESET_B of dfrtp_1, say) on met1 alone and its li1 under OBS. A router that sees
-li1 in the PORT may drop its own mcon on that li1 beside one of the cell's mcons, which LEF does
-not show (mcon.2, 0.19 um); with li1 under OBS it lands on the met1. Supply pins are left as
-Magic writes them (the block's power grid meets them, not the router).
-"""
+"""Met1 signal pins in LEF."""
 from __future__ import annotations
 
 import re
@@ -34,10 +27,17 @@ def _layers(port: list[str]) -> dict[str, list[str]]:
 
 
 def met1_pins(text: str) -> str:
-    """The LEF text with every signal pin that has met1 given on met1 alone."""
+    """The LEF text with every signal pin that has met1 given on met1 alone.
+
+    Magic's lef write puts every layer of a net in its PORT, and a router that sees li1 there
+    may drop its own mcon beside one of the cell's, closer than mcon.2 (0.19 um). The li1 is
+    moved under OBS, as in the kit's LEF. Supply pins are left as Magic writes them.
+    """
     lines = text.splitlines()
     out: list[str] = []
     moved: list[str] = []
+
+    # walk the PIN blocks
     i = 0
     while i < len(lines):
         line = lines[i]
@@ -55,6 +55,8 @@ def met1_pins(text: str) -> str:
         stop = next((k for k, l in enumerate(block) if l.strip() == "END"), None)
         if start is None or stop is None or stop < start:
             raise LefError(f"PIN {pin[1]} has no PORT ... END")
+
+        # move the li1 of a met1 signal pin
         layers = _layers(block[start + 1:stop])
         if signal and "met1" in layers and "li1" in layers:
             moved += layers.pop("li1")
@@ -66,6 +68,8 @@ def met1_pins(text: str) -> str:
         i = end + 1
     if not moved:
         return text
+
+    # add the moved li1 to OBS
     obs = next((k for k, l in enumerate(out) if l.strip() == "OBS"), None)
     obs_end = next((k for k in range(obs + 1, len(out)) if out[k].strip() == "END"), None) if obs is not None else None
     if obs_end is None:

@@ -1,15 +1,11 @@
-"""Writer of Magic .mag files (tech sky130A, magscale 1 2: one unit is 5 nm).
-
-Coordinates are given in micrometres and must lie on the 5 nm grid; a value off the
-grid is an error, never rounded away.
-"""
+"""Magic .mag writer."""
 from __future__ import annotations
 
 from dataclasses import dataclass, field
 
 from . import rules
 
-UNIT_UM = 0.005
+UNIT_UM = 0.005         # magscale 1 2
 
 
 class LayoutError(ValueError):
@@ -17,6 +13,7 @@ class LayoutError(ValueError):
 
 
 def to_units(value_um: float) -> int:
+    """um to 5 nm units. An off-grid value raises rather than being rounded away."""
     steps = value_um / UNIT_UM
     units = round(steps)
     if abs(steps - units) > 1e-6:
@@ -46,6 +43,7 @@ class Mag:
     order: list[str] = field(default_factory=list)   # port order of the schematic
 
     def rect(self, layer: str, x0: float, y0: float, x1: float, y1: float) -> tuple:
+        """Paint a rectangle given in um; returns its box in units."""
         box = (to_units(min(x0, x1)), to_units(min(y0, y1)),
                to_units(max(x0, x1)), to_units(max(y0, y1)))
         if box[0] == box[2] or box[1] == box[3]:
@@ -55,6 +53,8 @@ class Mag:
 
     def port(self, name: str, layer: str, box, use: str = "signal",
              direction: str = "input", abutment: bool = False) -> None:
+        """Label a port, numbered by its place in the schematic's port order (or in
+        labelling order where the cell has none)."""
         if self.order:
             if name not in self.order:
                 raise LayoutError(f"{self.name}: port {name} is not in {self.order}")
@@ -68,15 +68,20 @@ class Mag:
         self.properties[key] = value
 
     def text(self) -> str:
+        # write the header and paint by layer
         lines = ["magic", "tech sky130A", "magscale 1 2", "timestamp 0"]
         for layer in self.rects:
             lines.append(f"<< {layer} >>")
             for box in sorted(set(self.rects[layer])):
                 lines.append("rect {} {} {} {}".format(*box))
+
+        # check every schematic port has a label
         if self.order:
             missing = set(self.order) - {p.name for p in self.ports}
             if missing:
                 raise LayoutError(f"{self.name}: no label for ports {sorted(missing)}")
+
+        # write port labels
         if self.ports:
             lines.append("<< labels >>")
             for p in self.ports:
@@ -85,6 +90,8 @@ class Mag:
                 klass = "bidirectional" if p.direction == "inout" else p.direction
                 shape = " abutment" if p.abutment else ""
                 lines.append(f"port {p.index} nsew {p.use} {klass}{shape}")
+
+        # write properties, FIXED_BBOX first
         lines.append("<< properties >>")
         bbox = (0, 0, to_units(self.width), to_units(self.height))
         props = {"FIXED_BBOX": "{} {} {} {}".format(*bbox), **self.properties}

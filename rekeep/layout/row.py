@@ -1,13 +1,7 @@
-"""The row template of sky130_rk_sc_hd: sky130_fd_sc_hd rows (architecture section 1).
-
-A cell is a whole number of unithd sites wide and 2.72 um high; met1 rails VGND
-(bottom) and VPWR (top), 0.48 um wide on the cell edge, li1 rails under them joined
-by mcon every site; n-well from y = 1.305 um to 2.91 um; implant and hvtp bands that
-meet the kit's cells edge to edge.
-"""
+"""Row template for sky130_fd_sc_hd rows."""
 from __future__ import annotations
 
-from .mag import Mag
+from .mag import Mag, to_units
 
 SITE = 0.46
 HEIGHT = 2.72
@@ -17,22 +11,24 @@ NWELL_Y0 = 1.305
 NWELL_Y1 = 2.91
 NWELL_OVERHANG = 0.19     # n-well past the left and right cell edges
 M2_TRACK_OFFSET = 0.23    # first met2 track: half a site from the left edge
-# Bands that meet the kit's cells at the cell edges.
+
+# implant bands that meet the kit's cells at the edges
 NSDM_LOGIC = (-0.19, 1.015)   # n+ implant under nfets
 PSDM_LOGIC = (1.355, 2.91)    # p+ implant over pfets
 HVTP_BAND = (1.25, 2.72)      # high-Vt pfet implant
 
 
 def new_cell(name: str, sites: int, ports: str, *, welltap: bool = False) -> Mag:
-    """A cell `sites` wide with rails, li1 rails, n-well, p-well and the LEF properties.
+    """A cell `sites` wide with rails, wells and LEF properties.
 
-    ports: the schematic's port order, which Magic's port numbers and the LEF follow.
+    ports is the schematic's port order; Magic's port numbers and the LEF follow it.
     """
     if sites < 1:
         raise ValueError(f"{name}: a cell is at least one site wide")
     width = round(sites * SITE, 3)
     mag = Mag(name, width, HEIGHT, order=ports.split())
-    # met1 and li1 rails, mcon every site
+
+    # draw met1 and li1 rails, mcon every site
     mag.rect("metal1", 0, -RAIL_HALF, width, RAIL_HALF)
     mag.rect("metal1", 0, HEIGHT - RAIL_HALF, width, HEIGHT + RAIL_HALF)
     mag.rect("locali", 0, -LI_RAIL_HALF, width, LI_RAIL_HALF)
@@ -41,11 +37,17 @@ def new_cell(name: str, sites: int, ports: str, *, welltap: bool = False) -> Mag
         x = round(i * SITE + 0.145, 3)
         mag.rect("viali", x, -LI_RAIL_HALF, x + 0.17, LI_RAIL_HALF)
         mag.rect("viali", x, HEIGHT - LI_RAIL_HALF, x + 0.17, HEIGHT + LI_RAIL_HALF)
+
+    # draw the wells
     mag.rect("nwell", -NWELL_OVERHANG, NWELL_Y0, width + NWELL_OVERHANG, NWELL_Y1)
     mag.rect("pwell", 0, 0, width, 0.9)
+
+    # label the rails
     mag.port("VGND", "metal1", (0, -RAIL_HALF, width, RAIL_HALF), "ground", "inout", True)
     mag.port("VPWR", "metal1", (0, HEIGHT - RAIL_HALF, width, HEIGHT + RAIL_HALF),
              "power", "inout", True)
+
+    # set LEF properties and implant bands
     mag.prop("LEFclass", "CORE WELLTAP" if welltap else "CORE")
     mag.prop("LEFsite", "unithd")
     mag.prop("LEFsymmetry", "X Y")
@@ -58,7 +60,6 @@ def new_cell(name: str, sites: int, ports: str, *, welltap: bool = False) -> Mag
 
 def body_ports(mag: Mag) -> None:
     """VPB on the n-well and VNB on the p-well, as in the kit's cells."""
-    w = mag.width
     mag.port("VNB", "pwell", (0.145, 0.3, 0.315, 0.47), "ground", "inout")
     mag.port("VPB", "nwell", (0.145, 1.45, 0.315, 1.62), "power", "inout")
 
@@ -73,5 +74,4 @@ def m2_track(i: int, width: float) -> float:
 
 def bands(width: float, *spans) -> str:
     """A MASKHINTS value: full-width bands, each (y0, y1) in um."""
-    from .mag import to_units
     return " ".join(f"0 {to_units(y0)} {to_units(width)} {to_units(y1)}" for y0, y1 in spans)

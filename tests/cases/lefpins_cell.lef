@@ -1,5 +1,4 @@
-# Test input for rekeep/layout/lefpins.py: a made-up cell as Magic's lef write gives it. A has
-# li1 and met1 (its li1 must move to OBS), B li1 only, KAPWR (a supply) li1, met1 and met2.
+# lefpins test cell, as Magic's lef write gives it
 VERSION 5.7 ;
 MACRO cell
   CLASS CORE ;
