@@ -24,6 +24,15 @@ def test_signal_pin_with_met1_loses_its_li1_to_obs():
     assert "        RECT 0.500 0.400 0.800 0.700 ;" in obs
 
 
+def test_clock_pin_with_met1_loses_its_li1_too():
+    text = CASE.read_text()
+    start = text.index("  PIN A")
+    text = text[:start] + text[start:].replace("    USE SIGNAL ;", "    USE CLOCK ;", 1)
+    pin_a = section(met1_pins(text), "  PIN A", "  END A")
+    assert "    USE CLOCK ;" in pin_a
+    assert not any("li1" in l for l in pin_a)
+
+
 def test_li1_only_pin_and_supply_pin_are_kept():
     before, after = CASE.read_text(), met1_pins(CASE.read_text())
     for start, end in (("  PIN B", "  END B"), ("  PIN KAPWR", "  END KAPWR")):

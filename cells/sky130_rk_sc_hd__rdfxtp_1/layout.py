@@ -374,7 +374,8 @@ def build(draft=False):
     # label the pins, Q on its drain strip
     for net, g in PINS.items():
         x, y = c.x(g), PAD_Y[PADS[g][0][1]]
-        mag.port(net, "locali", (x - 0.085, y - 0.165, x + 0.085, y + 0.165), "signal", "input")
+        use = "clock" if net == "CLK" else "signal"
+        mag.port(net, "locali", (x - 0.085, y - 0.165, x + 0.085, y + 0.165), use, "input")
     xq = c.x("q")
     mag.port("Q", "locali", (xq - 0.085, 1.0, xq + 0.085, 1.5), "signal", "output")
     if draft:

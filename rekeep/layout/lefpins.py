@@ -50,7 +50,7 @@ def met1_pins(text: str) -> str:
         if end is None:
             raise LefError(f"PIN {pin[1]} has no END")
         block = lines[i:end + 1]
-        signal = any(l.split() == ["USE", "SIGNAL", ";"] for l in block)
+        signal = any(l.split() in (["USE", "SIGNAL", ";"], ["USE", "CLOCK", ";"]) for l in block)
         start = next((k for k, l in enumerate(block) if l.strip() == "PORT"), None)
         stop = next((k for k, l in enumerate(block) if l.strip() == "END"), None)
         if start is None or stop is None or stop < start:

@@ -27,7 +27,7 @@ class Port:
     layer: str
     box: tuple[float, float, float, float]
     index: int
-    use: str            # signal, power, ground
+    use: str            # signal, clock, power, ground
     direction: str      # input, output, inout (written as bidirectional)
     abutment: bool = False
 
