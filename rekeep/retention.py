@@ -1,65 +1,4 @@
-"""rdfxtp_1 cell-level retention bench: two ngspice phases on signoff's netlist of the cell.
-
-Run by signoff (bench rdfxtp1_retention, a `command` bench) once per corner and mismatch
-sample, from the project's root, with SIGNOFF_CORNER, SIGNOFF_VDD, SIGNOFF_TEMP,
-SIGNOFF_SEED, SIGNOFF_DIR, SIGNOFF_HEADER (models, `.option seed`, `.temp`, `.param vdd`)
-and SIGNOFF_NETLIST (the cell's flat subcircuit) set:
-
-    signoff sim signoff/rekeep.toml rdfxtp1_retention --schematic [--corner C] [--samples N]
-
-Fixture, per copy of the cell (each copy has its own supplies; inputs are shared):
-- KAPWR (and VPB, the n-well) from an ideal VDD source through R_KAPWR = 20 ohm.
-- VPWR from a source that falls from VDD to 0 V over 10 ns to sleep and rises over 10 ns
-  to wake, through R_VPWR = 1 kohm, with C_VPWR = 20 fF on the cell's pin. The source and
-  resistor stand for the header and its bleeder (hdrsw_1's switch: 537 ohm at tt, 729 ohm
-  at ss; its bleeder sinks the rail through more), which join in the slice.
-- VGND = VNB = 0 V. Q loaded by C_Q = 5 fF. Inputs are ideal sources with 100 ps edges.
-
-Copies (parallel, in one deck per phase): p0 and p1 write P = 0 and P = 1 and are
-restored; c0 and c1 are the control (RESTORE held low), which must lose the bit.
-
-Phase 1 (0 to 100 ns): D = P; CLK rises at 5 ns (writes P), low from 10 ns; SAVE high
-15 to 25 ns; every node's voltage is read at 26 ns (the end of SAVE); D = ~P from 30 ns
-to the end of phase 2; CLK rises at 35 ns (writes ~P), low from 40 ns; Q read at 44 ns;
-VPWR source falls 45 to 55 ns; CLK toggles (10 ns period) from 60 ns; every node's
-voltage is read at 100 ns (CLK low since 95 ns), the rail with them.
-
-Phase 2 (0 to 85 ns) starts from phase 1's voltages at 100 ns (`.ic`, without uic),
-except that every switched node (rekeep.switched, on this netlist, every run) is set to
-the complement of its level at the end of SAVE: 0 V where it was above VDD/2, else VDD
-(design review L1, R1, R2). CLK toggles from 5 ns (rises 5, 15, 25, 35, 45 ns) while
-asleep and while the VPWR source rises (20 to 30 ns); CLK low from 50 ns; the rail read
-at 55 ns; RESTORE high 60 to 70 ns (p0, p1 only); Q read at 80 ns, CLK still low.
-
-Leakage asleep: after phase 2's transient, a DC operating point with the VPWR sources at
-0 V (their dc value; the transient uses their pwl) gives each copy's KAPWR current. It
-starts from `.nodeset` at phase 1's end voltages for every node that is not switched,
-with 1000 DC iterations allowed (`.option itl1=1000`, in both decks), since ngspice's
-gmin stepping drops nodesets: without them the balloons settled in their other state,
-or at their metastable point drawing uA (seen in mismatch samples). The bench fails when
-any of those nodes that was within 10 % of a rail ends on the other side of VDD/2. The
-transient is not used for it: 45 ns after the rail falls, KAPWR still carries nA of
-relaxation current.
-
-Both phases hold the same elements in the same order, so the kit's mismatch draws
-(AGAUSS, seeded by the header's `.option seed`) fall on the same devices; each phase
-prints every transistor's delvto and the bench fails when the two differ.
-
-Printed figures (`name = value`):
-  q_mismatches           restored copies whose Q at 80 ns is not P (a Q within 10 % of
-                         neither rail counts), bits
-  lost_unrestored_pct    control copies whose Q is ~P (a clean loss), % of control copies
-  vpwr_asleep_pct        highest VPWR pin of the copies at the end of phase 1, % of VDD
-  vpwr_awake_pct         lowest VPWR pin of the copies at 55 ns of phase 2, % of VDD
-  scrambled_nets         switched nets of the cell (nets, not copies)
-  write_errors           copies whose Q was not P at the end of SAVE or not ~P before sleep
-  t_wake_ns              longest time from the VPWR source's rise to the pin at 95 % of VDD
-  kapwr_leak_asleep_pa   largest KAPWR current of a copy asleep (DC operating point), pA
-  ngspice_cpu_s          CPU time of the two ngspice processes, s
-
-It exits non-zero when a simulation fails, a `meas` or `print` line is missing or
-garbled, the mismatch differs between phases, or no switched node is found.
-"""
+"""rdfxtp_1 cell-level retention bench."""
 from __future__ import annotations
 
 import math
@@ -76,6 +15,7 @@ from rekeep.switched import Result, SwitchedError, analyse
 CELL = "sky130_rk_sc_hd__rdfxtp_1"
 PORTS = ("CLK", "D", "SAVE", "RESTORE", "KAPWR", "VGND", "VNB", "VPB", "VPWR", "Q")
 
+# fixture
 R_KAPWR = 20.0          # ohm
 R_VPWR = 1e3            # ohm
 C_VPWR = 20e-15         # F
@@ -83,7 +23,7 @@ C_Q = 5e-15             # F
 EDGE = 0.1              # ns
 LOGIC = 0.1             # a level is clean within this share of VDD from a rail
 
-# phase 1 (ns)
+# phase 1 times, ns
 P1_CLK_P = 5.0
 SAVE_ON, SAVE_OFF = 15.0, 25.0
 T_SAVE_END = 26.0
@@ -93,7 +33,8 @@ T_PRESLEEP = 44.0
 SLEEP_FALL = 45.0
 P1_TOGGLE = (60.0, 100.0)
 T1_END = 100.0
-# phase 2 (ns)
+
+# phase 2 times, ns
 P2_TOGGLE = (5.0, 50.0)
 WAKE_RISE = 20.0
 T_AWAKE = 55.0
@@ -111,6 +52,7 @@ class Copy:
     restored: bool
 
 
+# P = 0 and 1, each restored and as a control with RESTORE held low
 COPIES = (Copy("p0", 0, True), Copy("p1", 1, True), Copy("c0", 0, False), Copy("c1", 1, False))
 
 
@@ -118,13 +60,13 @@ class BenchError(RuntimeError):
     pass
 
 
-# ---------------------------------------------------------------- ngspice output
+# ngspice output
 
 _LINE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(\S+)")
 
 
 def parse_values(text: str, names: list[str]) -> dict[str, float]:
-    """The values that ngspice printed as `name = value` for NAMES (meas and print lines).
+    """Values that ngspice printed as `name = value` for NAMES.
 
     A name that is missing, printed twice, or whose value is not a finite number fails."""
     want = {n.lower() for n in names}
@@ -150,8 +92,8 @@ def parse_values(text: str, names: list[str]) -> dict[str, float]:
     return got
 
 
-# ngspice's lines that void a run; a dropped .ic or .nodeset ("non-existent node") too,
-# since a scramble that does not reach its node must not pass
+# A dropped .ic or .nodeset (non-existent node) also voids a run, because a scramble that
+# misses its node must not pass.
 _FAILED = re.compile(r"(?i)^\s*error\b|timestep too small|simulation\(s\) aborted|"
                      r"singular matrix|\bfatal\b|no such (vector|command)|could not find|"
                      r"unknown subckt|failed!|non-existent node|undefined parameter|"
@@ -164,7 +106,7 @@ def check_log(text: str, what: str) -> None:
             raise BenchError(f"{what}: ngspice: {line.strip()}")
 
 
-# ---------------------------------------------------------------- figures
+# figures
 
 def level(v: float, vdd: float) -> int | None:
     """1 or 0 within LOGIC x VDD of a rail, else None."""
@@ -179,7 +121,7 @@ def figures(vdd: float, q: dict[str, float], rail_asleep: dict[str, float],
             rail_awake: dict[str, float], wake_ns: dict[str, float],
             leak_a: dict[str, float], q_saved: dict[str, float],
             q_presleep: dict[str, float], copies=COPIES) -> dict[str, float]:
-    """Bench figures from per-copy values (dicts keyed by copy name)."""
+    """Bench figures from per-copy values, each a dict by copy name."""
     restored = [c for c in copies if c.restored]
     control = [c for c in copies if not c.restored]
     if not restored or not control:
@@ -201,10 +143,11 @@ def figures(vdd: float, q: dict[str, float], rail_asleep: dict[str, float],
 
 def phase2_start(nodes: list[tuple[int, str, str, bool]], v1: dict[str, float],
                  vdd: float) -> tuple[dict[str, float], dict[str, float]]:
-    """(.ic, .nodeset) of phase 2 from phase 1's readings sv<i> (end of SAVE) and ev<i>
-    (end of phase 1): a switched node gets the complement of its level at the end of
-    SAVE (0 V above VDD/2, else VDD), never of its later level (design review R1); every
-    other node its voltage at the end of phase 1, also as its nodeset."""
+    """Phase 2's .ic and .nodeset from phase 1's readings sv<i> and ev<i>.
+
+    A switched node takes the complement of its level at the end of SAVE, never of its
+    level before sleep, which after the ~P write would put P back. Every other node keeps
+    its voltage at the end of phase 1, also as its nodeset."""
     ic: dict[str, float] = {}
     nodeset: dict[str, float] = {}
     for i, (_, _, node, sw) in enumerate(nodes):
@@ -216,7 +159,7 @@ def phase2_start(nodes: list[tuple[int, str, str, bool]], v1: dict[str, float],
 
 
 def same_mismatch(a: dict[str, float], b: dict[str, float], rel: float = 1e-5) -> list[str]:
-    """Devices whose printed delvto differs between the phases (or is printed in one only)."""
+    """Devices whose printed delvto differs between the phases or is printed in one only."""
     bad = sorted(set(a) ^ set(b))
     for k in sorted(set(a) & set(b)):
         if abs(a[k] - b[k]) > rel * max(abs(a[k]), abs(b[k]), 1e-9):
@@ -224,14 +167,14 @@ def same_mismatch(a: dict[str, float], b: dict[str, float], rel: float = 1e-5) -
     return bad
 
 
-# ---------------------------------------------------------------- decks
+# decks
 
 def _pwl(points: list[tuple[float, float]]) -> str:
     return "pwl(" + " ".join(f"{t:g}n {v:g}" for t, v in points) + ")"
 
 
 def _clock(vdd: float, toggles: list[tuple[float, float]], end: float) -> str:
-    """CLK low except high from each rise for half a period; TOGGLES: (rise, duration)."""
+    """CLK low, and high for each (rise, duration) in TOGGLES."""
     pts = [(0.0, 0.0)]
     for start, high in toggles:
         pts += [(start, 0.0), (start + EDGE, vdd), (start + high, vdd), (start + high + EDGE, 0.0)]
@@ -310,6 +253,8 @@ def deck(phase: int, res: Result, header: str, netlist: str, vdd: float,
     end = T1_END if phase == 1 else T2_END
     what = ("write P, SAVE, write ~P, sleep" if phase == 1
             else "scrambled start, wake, RESTORE, read Q")
+
+    # write the shared inputs, then each copy on its own supplies
     lines = [f"rdfxtp_1 retention bench, phase {phase}: {what}",
              f".include {header}", f".include {netlist}", "",
              "* shared inputs",
@@ -325,6 +270,8 @@ def deck(phase: int, res: Result, header: str, netlist: str, vdd: float,
                   f"cvp{k} vpwr{k} 0 {C_VPWR:g}",
                   f"x{k} {conn} {res.cell.name}",
                   f"cq{k} q{k} 0 {C_Q:g}"]
+
+    # set phase 2's start
     if ic is not None:
         lines += ["", "* phase 1's voltages at its end; switched nodes set to the complement of "
                       "their level at the end of SAVE"]
@@ -333,10 +280,12 @@ def deck(phase: int, res: Result, header: str, netlist: str, vdd: float,
         lines += ["", "* the asleep operating point (KAPWR leakage) starts from phase 1's state of "
                       "the nodes that are not switched"]
         lines += [f".nodeset v({node})={v:.6g}" for node, v in nodeset.items()]
-    # runs 1 ns past the last reading: meas cannot find a value at the very end
-    # itl1: Newton from the nodesets converges without gmin stepping, which loses them
+    # Run 1 ns past the last reading, because meas finds no value at the very end. Raise
+    # itl1 so that Newton converges from the nodesets, since gmin stepping drops them.
     lines += ["", ".option itl1=1000", "", ".control", "set num_threads=1",
               f"tran 20p {end + 1:g}n 0 200p"]
+
+    # read the nodes, Q and the rails
     if phase == 1:
         for i, (_, _, node, _) in enumerate(nodes):
             lines.append(f"meas tran sv{i} find v({node}) at={T_SAVE_END:g}n")
@@ -348,7 +297,7 @@ def deck(phase: int, res: Result, header: str, netlist: str, vdd: float,
             lines.append(f"meas tran q{k} find v(q{k}) at={T_READ:g}n")
             lines.append(f"meas tran va{k} find v(vpwr{k}) at={T_AWAKE:g}n")
             lines.append(f"meas tran tw{k} when v(vpwr{k})={0.95 * vdd:g} rise=1")
-        # asleep leakage: a DC operating point with the VPWR sources at their dc value (0 V)
+        # take the asleep leakage at the operating point, VPWR sources at their dc 0 V
         lines.append("op")
         for k, _ in enumerate(COPIES, 1):
             lines.append(f"let ik{k} = -i(vkap{k})")
@@ -357,6 +306,8 @@ def deck(phase: int, res: Result, header: str, netlist: str, vdd: float,
             if not sw:
                 lines.append(f"let op{i} = v({node})")
                 lines.append(f"print op{i}")
+
+    # print every transistor's mismatch
     for k, _ in enumerate(COPIES, 1):
         for j, f in enumerate(res.cell.fets):
             lines.append(f"let dvt{k}_{j} = {fet_probe(k, f)}")
@@ -365,12 +316,14 @@ def deck(phase: int, res: Result, header: str, netlist: str, vdd: float,
     return "\n".join(lines)
 
 
-# ---------------------------------------------------------------- running
+# running
 
 def run_ngspice(path: Path) -> tuple[str, float]:
-    """ngspice's output for the deck at PATH and its CPU time, s; fails on an error."""
+    """ngspice's output for the deck at PATH and its CPU time in s, failing on an error."""
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    try:      # signoff's own time-out for the command bounds the run
+
+    # no time-out here: signoff's own time-out for the command bounds the run
+    try:
         proc = subprocess.run(["ngspice", "-b", path.name], cwd=path.parent, text=True,
                               capture_output=True)
     except FileNotFoundError:
@@ -386,6 +339,10 @@ def run_ngspice(path: Path) -> tuple[str, float]:
     return out, cpu
 
 
+def progress(text: str) -> None:
+    print(text, flush=True)
+
+
 def env(name: str) -> str:
     value = os.environ.get(name)
     if not value:
@@ -395,12 +352,16 @@ def env(name: str) -> str:
 
 def run() -> tuple[dict[str, float], tuple[str, float, float]]:
     """The bench figures, and one device's delvto as each phase printed it (for the log)."""
+    # read signoff's settings
     vdd = float(env("SIGNOFF_VDD"))
     out_dir = Path(env("SIGNOFF_DIR"))
     header = Path(env("SIGNOFF_HEADER")).resolve()
     netlist = Path(env("SIGNOFF_NETLIST")).resolve()
     if not header.is_file():
         raise BenchError(f"no header at {header}")
+
+    # find the switched nodes on this netlist
+    progress(f"finding the switched nodes of {CELL} in {netlist.name}")
     res = analyse(netlist, CELL, inputs=("CLK", "D"), inactive_low=("SAVE", "RESTORE"))
     missing = [p for p in PORTS if p.lower() not in res.cell.ports]
     extra = [p for p in res.cell.ports if p.upper() not in PORTS]
@@ -411,6 +372,8 @@ def run() -> tuple[dict[str, float], tuple[str, float, float]]:
     nfet = len(res.cell.fets)
     dvt_names = [f"dvt{k}_{j}" for k in range(1, len(COPIES) + 1) for j in range(nfet)]
 
+    # run phase 1
+    progress("phase 1: write P, SAVE, write ~P, sleep")
     p1 = out_dir / "phase1.sp"
     p1.write_text(deck(1, res, str(header), str(netlist), vdd))
     out1, cpu1 = run_ngspice(p1)
@@ -419,6 +382,7 @@ def run() -> tuple[dict[str, float], tuple[str, float, float]]:
               + dvt_names)
     v1 = parse_values(out1, names1)
 
+    # scramble the switched nodes and record every node's start
     ic, nodeset = phase2_start(nodes, v1, vdd)
     rows = ["copy,cell_node,deck_node,switched,v_save_end,v_phase1_end,v_phase2_start"]
     for i, (k, n, node, sw) in enumerate(nodes):
@@ -426,6 +390,8 @@ def run() -> tuple[dict[str, float], tuple[str, float, float]]:
                     f"{ic[node]:.6g}")
     (out_dir / "nodes.csv").write_text("\n".join(rows) + "\n")
 
+    # run phase 2
+    progress("phase 2: scrambled start, wake, RESTORE, read Q, leakage asleep")
     p2 = out_dir / "phase2.sp"
     p2.write_text(deck(2, res, str(header), str(netlist), vdd, ic, nodeset))
     out2, cpu2 = run_ngspice(p2)
@@ -433,13 +399,16 @@ def run() -> tuple[dict[str, float], tuple[str, float, float]]:
     names2 = ([f"{m}{k}" for m in ("q", "va", "tw", "ik") for k in range(1, len(COPIES) + 1)]
               + [f"op{i}" for i in kept] + dvt_names)
     v2 = parse_values(out2, names2)
-    # nodes at a rail at the end of phase 1 (not the mid-rail nodes of off stacks)
+
+    # check that the asleep operating point kept phase 1's state, at the nodes that were
+    # at a rail (not the mid-rail nodes of off stacks)
     moved = [nodes[i][2] for i in kept if level(v1[f"ev{i}"], vdd) is not None
              and (v2[f"op{i}"] > vdd / 2) != (v1[f"ev{i}"] > vdd / 2)]
     if moved:
         raise BenchError(f"the asleep operating point left phase 1's state at {len(moved)} "
                          f"node(s), first {moved[0]}: its KAPWR current is not the asleep one")
 
+    # check that both phases drew the same mismatch
     d1 = {n: v1[n] for n in dvt_names}
     d2 = {n: v2[n] for n in dvt_names}
     bad = same_mismatch(d1, d2)
@@ -447,6 +416,7 @@ def run() -> tuple[dict[str, float], tuple[str, float, float]]:
         raise BenchError(f"mismatch differs between the phases for {len(bad)} device(s), "
                          f"first {bad[0]}")
 
+    # gather each copy's readings into the figures
     node_index = {node: i for i, (_, _, node, _) in enumerate(nodes)}
     per: dict[str, dict[str, float]] = {}
     for k, c in enumerate(COPIES, 1):
@@ -463,6 +433,7 @@ def run() -> tuple[dict[str, float], tuple[str, float, float]]:
     figs["scrambled_nets"] = len(res.switched)
     figs["ngspice_cpu_s"] = round(cpu1 + cpu2, 2)
 
+    # write the per-copy table
     keys = list(per["p0"])
     table = ["copy,p,restored," + ",".join(keys)]
     for c in COPIES:

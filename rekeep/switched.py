@@ -1,32 +1,4 @@
-"""Switched nodes of a retention cell, found by connectivity on a flat SPICE netlist.
-
-A node is switched when, with SAVE and RESTORE inactive (both low), no channel path
-reaches the always-on supply (KAPWR): the balloon's pass devices are open, so only the
-nodes that KAPWR holds up while asleep keep their charge by design; every other node
-keeps at most leftover charge (design review L1, R2; architecture 4.4). Nets are never
-judged by their names, only the cell's ports are named (by their role).
-
-The netlist is the one signoff gives a command bench in $SIGNOFF_NETLIST: comment lines,
-'+' continuation lines, one `.subckt CELL PORTS` ... `.ends` per cell, X devices
-(sky130_fd_pr__nfet_*, sky130_fd_pr__pfet_*: d g s b; sky130_fd_pr__res_*: two nodes
-first; sky130_fd_pr__cap_*, sky130_fd_pr__diode_*: no channel), C, R and M lines.
-Every other line is an error.
-
-The rule, as run:
-1. Nodes joined by a resistor are one net (its pieces, as in an "rc" extraction).
-2. Known levels: the inactive inputs (SAVE, RESTORE) low, VGND low, KAPWR high. Then,
-   until nothing changes: an nfet and a pfet with a common gate of known level and a
-   common channel node, the nfet's other channel node on VGND and the pfet's on KAPWR,
-   make that node the gate's complement (source and drain are taken in either order).
-3. A transistor whose gate is at its off level (nfet low, pfet high) is open; every
-   other transistor (and every resistor) conducts between its channel nodes.
-4. From KAPWR, walk the conducting channels; the walk never passes through a supply,
-   ground, body net or input port. A net not reached is switched if a transistor's
-   drain, gate or source is on it (a net of capacitors alone holds no state). Supplies,
-   ground, body nets and inputs are never switched.
-
-    python3 -m rekeep.switched NETLIST CELL      prints the switched nets and their nodes
-"""
+"""Switched nodes of a retention cell, found by connectivity."""
 from __future__ import annotations
 
 import re
@@ -35,6 +7,8 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 GROUND = {"0", "gnd"}
+USAGE = ("    python3 -m rekeep.switched NETLIST CELL      "
+         "prints the switched nets and their nodes\n")
 
 
 class SwitchedError(RuntimeError):
@@ -100,7 +74,7 @@ def _logical_lines(text: str, path: Path) -> list[tuple[int, str]]:
 
 
 def _split(line: str) -> list[str]:
-    # keep key = value together as key=value
+    # join key = value into key=value
     return re.sub(r"\s*=\s*", "=", line).split()
 
 
@@ -190,7 +164,9 @@ def analyse(path: Path, cell: str, supply: str = "KAPWR", ground: str = "VGND",
             stops: tuple[str, ...] = ("VPWR", "VPB", "VNB"),
             inputs: tuple[str, ...] = ("CLK", "D"),
             inactive_low: tuple[str, ...] = ("SAVE", "RESTORE")) -> Result:
-    """Switched nets of CELL in the netlist at PATH; ports are named by role."""
+    """Switched nets of CELL in the netlist at PATH, its ports named by role.
+
+    Nets are never judged by their names."""
     cells = parse(path)
     sub = cells.get(cell.lower())
     if sub is None:
@@ -201,8 +177,7 @@ def analyse(path: Path, cell: str, supply: str = "KAPWR", ground: str = "VGND",
         raise SwitchedError(f"{path}: .subckt {cell} has no port {', '.join(missing)}")
     supply_port, gnd_port = supply.lower(), ground.lower()
 
-    # 1. nets: nodes joined by resistors; a net is named by a port, else by a node that is
-    #    not a piece (NAME__N), else by the node met first
+    # join the pieces of a net through its resistors
     parent = {n: n for n in sub.nodes}
 
     def root(n: str) -> str:
@@ -213,6 +188,8 @@ def analyse(path: Path, cell: str, supply: str = "KAPWR", ground: str = "VGND",
 
     for a, b in list(sub.resistors) + [(gnd_port, g) for g in GROUND if g in parent]:
         parent[root(a)] = root(b)
+
+    # name each net by a port, else by a whole node (not NAME__N), else by its first node
     order = {n: i for i, n in enumerate(sub.nodes)}
     groups: dict[str, list[str]] = {}
     for n in sub.nodes:
@@ -233,7 +210,7 @@ def analyse(path: Path, cell: str, supply: str = "KAPWR", ground: str = "VGND",
         raise SwitchedError(f"{path}: {supply} and {ground} are one net")
     fixed = {find(p.lower()) for p in (supply, ground, *stops, *inputs, *inactive_low)}
 
-    # 2. levels
+    # deduce levels from inverters between VGND and KAPWR, source and drain either way
     levels: dict[str, int] = {gnd: 0, kap: 1}
     for p in inactive_low:
         levels[find(p.lower())] = 0
@@ -261,7 +238,7 @@ def analyse(path: Path, cell: str, supply: str = "KAPWR", ground: str = "VGND",
                     levels[node] = want
                     changed = True
 
-    # 3. conducting channels
+    # join the channels of every transistor that is not off
     adj: dict[str, set[str]] = {n: set() for n in nets}
     for f in fets:
         off = (f.kind == "n" and levels.get(f.g) == 0) or (f.kind == "p" and levels.get(f.g) == 1)
@@ -269,7 +246,7 @@ def analyse(path: Path, cell: str, supply: str = "KAPWR", ground: str = "VGND",
             adj[f.d].add(f.s)
             adj[f.s].add(f.d)
 
-    # 4. walk from KAPWR, never through a fixed net
+    # walk from KAPWR, never through a supply, ground, body or input net
     reached = {kap}
     todo = [kap]
     while todo:
@@ -279,6 +256,8 @@ def analyse(path: Path, cell: str, supply: str = "KAPWR", ground: str = "VGND",
                 reached.add(m)
                 if m not in fixed:
                     todo.append(m)
+
+    # keep the nets that a transistor touches, since a net of capacitors alone holds no state
     on_fet = {n for f in fets for n in (f.d, f.g, f.s)}
     switched = [n for n in nets if n not in reached and n not in fixed and n in on_fet]
     if not switched:
@@ -289,7 +268,7 @@ def analyse(path: Path, cell: str, supply: str = "KAPWR", ground: str = "VGND",
 
 def main(argv: list[str]) -> int:
     if len(argv) != 2:
-        print(__doc__.rsplit("\n\n", 1)[-1], file=sys.stderr)
+        print(USAGE, file=sys.stderr)
         return 2
     try:
         res = analyse(Path(argv[0]), argv[1])

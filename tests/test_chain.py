@@ -1,5 +1,4 @@
-"""rekeep.layout.devices.chain (n and p rows at given x) and the band spacing of
-rdfxtp_1's generator (cells/sky130_rk_sc_hd__rdfxtp_1/layout.py)."""
+"""Device chain and rdfxtp_1 band spacing tests."""
 import importlib.util
 from pathlib import Path
 
@@ -27,7 +26,7 @@ def test_contacted_ends_and_shared_contact():
     assert ch.gates == {"G1": (0.425, 0.575), "G2": (0.855, 1.005)}
     assert ch.contacts == {"a": 0.2, "m": 0.63, "z": 1.06}
     diff = sorted(mag.rects["ndiff"])
-    # end regions reach 0.04 um past the licons (licon.5a); the middle spans gate to gate
+    # check the end regions 0.04 um past the licons (licon.5a) and the middle gate to gate
     assert diff[0] == um(0.16, 0.235, 0.425, 0.655)
     assert um(0.575, 0.235, 0.855, 0.655) in diff
     assert diff[-1] == um(1.005, 0.235, 1.27, 0.655)
@@ -41,7 +40,7 @@ def test_pfets_hang_from_yref_and_break_splits_the_strip():
     chain(mag, "p", 2.485, items, cwin=(2.165, 2.39))
     diff = sorted(mag.rects["pdiff"])
     assert all(r[1] == to_units(2.065) and r[3] == to_units(2.485) for r in diff)
-    # nothing is drawn between the two strips' contacts (0.84 to 1.06 um)
+    # check that nothing is drawn between the two strips' contacts (0.84 to 1.06 um)
     assert not [r for r in diff if r[0] < to_units(1.06) and r[2] > to_units(0.84)]
 
 
@@ -51,8 +50,9 @@ def test_unequal_gates_step_at_the_contact():
              ("g", "G2", 0.915, 1.0), ("c", "z", 1.12)]
     chain(mag, "p", 2.485, items, cwin=(2.165, 2.39))
     diff = mag.rects["pdiff"]
-    assert um(0.575, 2.065, 0.915, 2.485) in diff        # narrow part, gate to gate
-    assert um(0.65, 1.485, 0.915, 2.485) in diff         # wide part from 0.04 um before the licon
+    # narrow part gate to gate, wide part from 0.04 um before the licon
+    assert um(0.575, 2.065, 0.915, 2.485) in diff
+    assert um(0.65, 1.485, 0.915, 2.485) in diff
 
 
 def test_unknown_item_fails():
@@ -70,9 +70,10 @@ def flop():
 
 
 def test_pads_keep_li_spacing_from_drain_strips():
-    """Every gate contact's li1 keeps li.3 from the drain strip beside it in the band
-    (0.34 um centre to centre, the strip moved by OUT), and a contact stub up to the HH
-    track keeps 0.315 um from the strip's own contact column."""
+    """Gate contacts keep li.3 from the drain strips beside them in the band.
+
+    That is 0.34 um centre to centre with the strip moved by OUT, and 0.315 um from the
+    strip's own contact column for a stub up to the HH track."""
     mod = flop()
     pos, items, _ = mod.place()
     order = [i for i in items if i[0] in "cg"]
@@ -93,8 +94,7 @@ def test_pads_keep_li_spacing_from_drain_strips():
 
 
 def test_out_moves_strips_away_from_their_gate():
-    """OUT only moves a strip outward, into a break, by at most 0.09 um, so two strips
-    across one break keep li.3."""
+    """OUT moves a strip only outward into a break, by at most 0.09 um."""
     mod = flop()
     pos, items, _ = mod.place()
     order = [i for i in items if i[0] in "cg|"]
@@ -108,19 +108,18 @@ def test_out_moves_strips_away_from_their_gate():
 
 def test_gate_pitch_just_past_poly_spacing():
     mod = flop()
-    # two M-level contacts side by side: poly pads 0.27 wide need 0.27 + 0.21 = 0.48
+    # two M contacts side by side, poly pads 0.27 wide and 0.21 apart (poly.2)
     mod.PADS["GA"] = [("s", "M")]
     mod.PADS["GB"] = [("s", "M")]
     assert mod.gate_pitch("GA", "GB") == pytest.approx(0.48)
-    # an M contact beside an H contact: their poly is 0.03 um apart in height, under 0.21
+    # an M contact beside an H contact, their poly 0.03 um apart in height
     mod.PADS["GB"] = [("s", "H")]
     assert mod.gate_pitch("GA", "GB") == pytest.approx(0.48)
-    # an nfet gate's L contact beside a pfet gate's H contact: 0.33 um apart in height, so
-    # nothing in the band limits them (the diffusion rules set their pitch)
+    # an nfet L contact beside a pfet H contact, which only the diffusion rules space
     mod.PADS["GA"] = [("n", "L")]
     mod.PADS["GB"] = [("p", "H")]
     assert mod.gate_pitch("GA", "GB") == 0.0
-    # an L contact beside a shared gate's full-height poly: 0.135 + 0.075 + 0.21
+    # an L contact beside a shared gate's full-height poly, 0.135 + 0.075 + 0.21
     mod.PADS["GB"] = [("s", "H")]
     assert mod.gate_pitch("GA", "GB") == pytest.approx(0.42)
 

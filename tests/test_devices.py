@@ -1,5 +1,4 @@
-"""Device helpers of rekeep.layout.devices: stack geometry, contacts, errors, and one
-inverter through Magic."""
+"""Layout device helper tests."""
 import os
 import re
 import shutil
@@ -29,8 +28,7 @@ def approx(values):
     return pytest.approx(values, abs=1e-9)
 
 
-# 1. region widths along x: end 'c' 0.285, middle 'c' and '=' 0.28, 'C' 0.58, '-' 0.21,
-#    's' 0.34, a gate its length
+# stack region widths along x: end c 0.285, middle c and = 0.28, C 0.58, - 0.21, s 0.34
 @pytest.mark.parametrize("pattern,l,gates,x1", [
     ("cgc", 0.15, [(0.285, 0.435)], 0.72),
     ("cgcgc", 0.15, [(0.285, 0.435), (0.715, 0.865)], 1.15),
@@ -55,7 +53,7 @@ def test_stepped_C_is_wider_than_stepped_c():
     assert big.gates[1][0] - c.gates[1][0] == approx(0.3)
 
 
-# 2. nfets stand on yref, pfets hang from it
+# nfets stand on yref, pfets hang from it
 @pytest.mark.parametrize("kind,span", [("n", (1.0, 1.65)), ("p", (0.35, 1.0))])
 def test_diffusion_side_of_yref(kind, span):
     mag = fresh()
@@ -65,8 +63,7 @@ def test_diffusion_side_of_yref(kind, span):
     assert {(r[1], r[3]) for r in mag.rects[dev]} == {um(*span)}
 
 
-# 3. unequal widths: a short part at the narrow width, a tall part 0.04 um past the
-#    licons (licon.5a) and >= 0.075 um short of the narrower gate's poly (poly.4)
+# unequal widths step 0.04 um past the licons (licon.5a), clear of poly (poly.4)
 @pytest.mark.parametrize("w", [[1.0, 0.42], [0.42, 1.0]])
 def test_step_between_unequal_gates(w):
     mag = fresh()
@@ -82,17 +79,18 @@ def test_step_between_unequal_gates(w):
     lic = [r for r in mag.rects["pdiffc"] if g0b < r[0] < g1a]
     assert lic
     tx0, tx1 = tall[0][0], tall[0][2]
-    if w[0] > w[1]:             # licons next to the wide left gate
+    # licons next to the wide gate, left or right
+    if w[0] > w[1]:
         assert tx0 == g0b and lic[0][0] - g0b == to_units(rules.LICON_S_GATE)
         assert tx1 - lic[0][2] == to_units(rules.DIFF_ENC_LICON)
         assert g1a - tx1 >= to_units(rules.POLY_S_DIFF)
-    else:                       # licons next to the wide right-hand gate
+    else:
         assert tx1 == g1a and g1a - lic[0][2] == to_units(rules.LICON_S_GATE)
         assert lic[0][0] - tx0 == to_units(rules.DIFF_ENC_LICON)
         assert tx0 - g0b >= to_units(rules.POLY_S_DIFF)
 
 
-# 4. errors
+# errors
 @pytest.mark.parametrize("w,bad", [(0.41, True), (0.42, False)])
 def test_channel_width_limit(w, bad):
     if bad:
@@ -112,7 +110,7 @@ def test_unknown_pattern_letter():
         mos_stack(fresh(), "n", 0.0, 0.235, "cgxgc", 0.65)
 
 
-# 5. licon_column: 0.17 + 0.17 + 0.17 fits 2, 5 nm less fits 1; maxn caps and centres
+# licon columns, 0.51 um fitting two contacts and 5 nm less one
 @pytest.mark.parametrize("y1,enc,n", [(0.51, 0.0, 2), (0.505, 0.0, 1), (0.59, 0.04, 2),
                                       (0.585, 0.04, 1), (1.27, 0.04, 4)])
 def test_licon_column_count(y1, enc, n):
@@ -120,7 +118,8 @@ def test_licon_column_count(y1, enc, n):
     assert len(boxes) == n
     lo, hi = to_units(enc), to_units(y1 - enc)
     assert boxes[0][1] >= lo and boxes[-1][3] <= hi
-    assert abs((boxes[0][1] - lo) - (hi - boxes[-1][3])) <= 1      # centred to a grid step
+    # centred to a grid step
+    assert abs((boxes[0][1] - lo) - (hi - boxes[-1][3])) <= 1
     for b in boxes:
         assert (b[2] - b[0], b[3] - b[1]) == um(0.17, 0.17)
     for a, b in zip(boxes, boxes[1:]):
@@ -138,7 +137,7 @@ def test_licon_column_no_room(y1, enc):
         licon_column(fresh(), "ndiffc", 0.1, 0.0, y1, enc)
 
 
-# 6. tap_column: 0.12 um tap enclosure (licon.7) each end
+# tap columns, 0.12 um tap enclosure (licon.7) at each end
 @pytest.mark.parametrize("y1,contacts,ok", [(0.75, 2, True), (0.75, 3, False),
                                             (0.745, 2, False), (0.745, 1, True)])
 def test_tap_column_contacts(y1, contacts, ok):
@@ -157,13 +156,13 @@ def enclosure(outer, inner):
                                            outer[2] - inner[2], outer[3] - inner[3]))
 
 
-# 7. a lone mcon's met1 pad meets m1.6; poly_contact's poly and li1 pads
+# contact pads
 @pytest.mark.parametrize("vertical", [True, False])
 def test_mcon_pad_alone(vertical):
     mag = fresh()
     mcon(mag, 1.0, 1.0, vertical)
     (m1,), (ct,) = mag.rects["metal1"], mag.rects["viali"]
-    assert (m1[2] - m1[0]) * (m1[3] - m1[1]) * U * U >= rules.M1_AREA - 1e-12
+    assert (m1[2] - m1[0]) * (m1[3] - m1[1]) * U * U >= rules.M1_AREA - 1e-12   # m1.6
     l, b, r, t = enclosure(m1, ct)
     assert min(l, b, r, t) >= rules.M1_ENC_MCON                     # m1.4
     pair = (b, t) if vertical else (l, r)
@@ -184,7 +183,7 @@ def test_poly_contact_enclosures(horizontal):
     assert min((l, r) if horizontal else (b, t)) >= rules.LI_ENC_LICON_2     # li.5
 
 
-# 8. an inverter in three sites through Magic
+# an inverter in three sites through Magic
 TAP_NOTES = ("nwell.4", "LU.2", "LU.3")       # a cell without well taps always has these
 DRC_TCL = """load {name} -silent
 select top cell
@@ -203,20 +202,28 @@ def inverter(name):
     n = mos_stack(mag, "n", 0.33, 0.235, "cgc", 0.65, cwin=(0.335, 0.825), maxc=1)
     p = mos_stack(mag, "p", 0.33, 2.485, "cgc", 1.0, cwin=(1.545, 2.385), maxc=2)
     gx0, gx1 = n.gates[0]
-    mag.rect("poly", gx0, 0.885, gx1, 1.485)                 # gate poly joined
-    poly_contact(mag, 0.45, 1.16)                            # A: pad abuts the gate
+
+    # join the gates in poly
+    mag.rect("poly", gx0, 0.885, gx1, 1.485)
+
+    # contact A, its pad abutting the gate
+    poly_contact(mag, 0.45, 1.16)
     mag.rect("locali", 0.365, 1.0, 0.535, 1.4)
     mag.port("A", "locali", (0.365, 1.0, 0.535, 1.4), "signal", "input")
-    xd = p.contacts[1]                                       # Y: drains joined in li1
+
+    # join the drains in li1 for Y
+    xd = p.contacts[1]
     mag.rect("locali", xd, n.li[1][0], xd + 0.17, p.li[1][1])
     mag.port("Y", "locali", (xd, 1.3, xd + 0.17, 1.47), "signal", "output")
-    xs = n.contacts[0]                                       # sources to the li1 rails
+
+    # tie the sources to the li1 rails
+    xs = n.contacts[0]
     mag.rect("locali", xs, 0.0, xs + 0.17, n.li[0][1])
     mag.rect("locali", xs, p.li[0][0], xs + 0.17, 2.72)
+
+    # add the body ports
     row.body_ports(mag)
     return mag
-
-
 
 
 def test_inverter_drc_through_magic(tmp_path):

@@ -1,6 +1,4 @@
-"""rekeep.retention: ngspice output parsing, the figures (worst picks in both orders, values
-just past a row's limit), the phase-2 start (R1), deck sameness across phases, and the
-failures that must make the bench exit non-zero."""
+"""Retention bench tests."""
 import re
 import shutil
 import tomllib
@@ -20,7 +18,7 @@ VDD = 1.8
 
 
 def rows() -> dict[str, dict]:
-    """The spec rows of signoff/rekeep.toml that read this bench, by figure name."""
+    """Spec rows of signoff/rekeep.toml that read this bench, by figure name."""
     conf = tomllib.loads((ROOT / "signoff/rekeep.toml").read_text())
     out = {}
     for row in conf["spec"]:
@@ -49,14 +47,14 @@ def good(**over):
     )
     for key, val in over.items():
         base[key] = {**base[key], **val}
-    # through ngspice's printed form and the parser, as the bench reads them
+    # pass the values through ngspice's printed form and the parser, as the bench does
     text = "".join(f"{key}_{c} = {v:.9e}\n" for key, d in base.items() for c, v in d.items())
     parsed = rt.parse_values(text, [f"{key}_{c}" for key, d in base.items() for c in d])
     back = {key: {c: parsed[f"{key}_{c}"] for c in d} for key, d in base.items()}
     return rt.figures(VDD, **back)
 
 
-# ---------------------------------------------------------------- parsing
+# parsing
 
 OUT = """\
 Circuit: rdfxtp_1 retention bench, phase 2
@@ -103,7 +101,7 @@ def test_clean_log_passes():
     rt.check_log(OUT + "Warning: vsave: no DC value, transient time 0 value used\n", "phase2.sp")
 
 
-# ---------------------------------------------------------------- figures and limits
+# figures and limits
 
 def test_good_run_meets_every_row():
     figs = good()
@@ -159,11 +157,10 @@ def test_write_errors():
     assert good(q_presleep={"c0": 0.0})["write_errors"] == 1
 
 
-# ---------------------------------------------------------------- phase 2 start, sameness
+# phase 2 start and sameness
 
 def test_scramble_uses_the_level_at_save_end():
-    """R1: a switched node is set to the complement of its level at the end of SAVE, not of
-    its level before sleep; other nodes keep phase 1's end voltage (and get a nodeset)."""
+    """A switched node takes the complement of its level at the end of SAVE, not before sleep."""
     nodes = [(1, "s1", "x1.s1", True), (1, "m2", "x1.m2", True), (1, "b", "x1.b", False)]
     v1 = {"sv0": 1.79, "ev0": 0.05,      # high at SAVE's end, low before sleep: set to 0
           "sv1": 0.01, "ev1": 0.65,      # low at SAVE's end, high before sleep: set to VDD
@@ -183,7 +180,8 @@ def test_same_mismatch():
 def _elements(text: str) -> list[str]:
     """Element names and nodes, in order, without source waveforms, .ic or .nodeset."""
     out = []
-    for line in text.splitlines()[1:]:          # after the title line
+    # skip the title line, which would read as an element
+    for line in text.splitlines()[1:]:
         if line and line[0].lower() in "vrcx":
             words = line.split()
             out.append(" ".join(words[:3] if line[0].lower() == "v" else words))
@@ -199,7 +197,7 @@ def test_phases_hold_the_same_elements():
     assert _elements(d1) == _elements(d2)
     assert len([e for e in _elements(d1) if e.startswith("x")]) == len(rt.COPIES)
     assert "set num_threads=1" in d1 and "set num_threads=1" in d2
-    # every switched node of every copy is set in phase 2; every transistor's delvto printed
+    # check every node's .ic and every transistor's delvto
     for k, n, node, sw in nodes:
         assert f".ic v({node})=" in d2
     assert len(re.findall(r"^print dvt", d1, re.M)) == len(rt.COPIES) * len(res.cell.fets)
@@ -215,7 +213,7 @@ def test_control_copies_hold_restore_low():
         assert restore == ("rst" if c.restored else "0")
 
 
-# ---------------------------------------------------------------- exits non-zero
+# exits non-zero
 
 def _env(monkeypatch, tmp_path, netlist):
     header = tmp_path / "header.spice"
@@ -246,7 +244,7 @@ def test_not_run_by_signoff_exits_non_zero(monkeypatch, capsys):
 
 
 def test_failed_simulation_raises(tmp_path):
-    """A deck that ngspice cannot run (an unknown subcircuit) fails the bench."""
+    """A deck that ngspice cannot run, here an unknown subcircuit, fails the bench."""
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not installed")
     deck = tmp_path / "broken.sp"

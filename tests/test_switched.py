@@ -1,4 +1,4 @@
-"""rekeep.switched: switched nodes by connectivity, and the netlists it must refuse."""
+"""Switched-node finder tests."""
 from pathlib import Path
 
 import pytest
@@ -19,10 +19,10 @@ def test_balloon_on_kapwr_is_not_switched():
     assert set(res.switched) == SLAVE
     assert not BALLOON & set(res.switched)
     assert "a_900_900#" in res.nets and "a_900_900#" not in res.switched
-    # s2 is one net of two pieces joined by a resistor; both pieces are scrambled
+    # check that both pieces of s2 are scrambled
     assert set(res.nets["s2"]) == {"s2", "s2__1"}
     assert {"s2", "s2__1"} <= set(res.switched_nodes)
-    # the inverters on KAPWR were followed, source and drain in either order
+    # check the levels of the inverters on KAPWR
     assert res.levels["save_b"] == 1 and res.levels["restore_b"] == 1
 
 

@@ -1,5 +1,4 @@
-* Test input for rekeep.switched (hand-written): a well-formed netlist whose only
-* subcircuit is another cell, so the retention flop is not in it.
+* another cell only, no rdfxtp_1
 .subckt sky130_rk_sc_hd__other_1 A VGND VNB VPB VPWR Y
 X0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 X1 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
