@@ -315,3 +315,71 @@ first two chains.
 The Liberty views pass signoff's logic, liberty and arcs checks (`doc/charz.md`). The
 retention rows on the slice (`spec:retained`, `spec:lost_unrestored`) wait for the sleep bench
 and stand in `signoff/pending`.
+
+## Benches
+
+The cell benches are plain ngspice decks in `benches/` that signoff runs on the extracted
+cells at both corners. You run one with `signoff sim signoff/rekeep.toml BENCH`, adding
+`--corner` or `--schematic` as needed, or alone at tt with `ngspice -b benches/BENCH.sp` from
+the project root. Each prints one progress line per phase and its figures as `name = value`.
+
+### Clock pin (`clkpin`)
+
+One ramp, 0 to vdd in 100 ps, drives the CLK pins of rdfxtp_1 and dfrtp_1 through 0 V
+ammeters, so both cells see the same edge. D, SAVE and RESTORE are held at 0 V and dfrtp_1's
+RESET_B at vdd, and Q is unloaded. A clock cycle at 1 ns writes D = 0, so that on the measured
+edges (rising at 5 ns, falling at 9 ns) only the clock nets switch. With `--schematic` both
+cells are the schematics, and without it both are extracted (dfrtp_1 from the kit's GDS).
+
+| method | how | figures |
+|---|---|---|
+| charge | ammeter current integrated from 0.1 ns before each edge to 1.9 ns after, over vdd | `rdfxtp_clk_rise_ff`, `rdfxtp_clk_fall_ff`, the same for dfrtp, and `rdfxtp_over_dfrtp` (the larger rdfxtp_1 edge over the larger dfrtp_1 edge, row `clk_pin_rdfxtp`) |
+| small signal | ac at 10 MHz with CLK biased at 0 V (`_lo`) and at vdd (`_hi`), C = Im(I) / (2 pi f) | `rdfxtp_clk_ac_ff_lo`, `rdfxtp_clk_ac_ff_hi`, the same for dfrtp |
+| agreement | each edge's charge over the mean of the two ac figures, the edge farther from 1 | `rdfxtp_charge_over_ac` (row `clkpin_methods_agree`) |
+| state | largest \|Q\| at 4.9 ns and 11 ns as a share of vdd | `rdfxtp_q_at_edges_pct` (row `clkpin_state_held`) |
+
+The charge method counts all the charge the CLK net takes over a full swing, including the
+Miller charge of every capacitance to a net that swings the other way. The ac method counts
+only the pin capacitance at a rail, where the first inverter has no gain. The agreement figure
+therefore sits above 1, and a factor of 2 or a swapped edge in either method takes it out of
+0.7 to 1.4.
+
+### Header bleeder (`hdrsw1_bleeder`)
+
+Four copies of hdrsw_1 run with an ideal KAPWR and VPWR tied to VIRTPWR.
+
+| copy | condition | figures |
+|---|---|---|
+| `xsleep` | SLEEP rises at 1 us, VIRTPWR carries 1 pF and 50 nA from KAPWR | `vrail_asleep_pct` at 40 us, `t_rail_below_10pct_us` |
+| `xon` | SLEEP low, VIRTPWR forced to VDD - 50 mV | `ron_ohm` (50 mV over the switch current), `ron_x_w_ohm_um`, `i_bleed_awake_a` |
+| `xhold` | SLEEP high, VIRTPWR forced to 10 % of VDD | `i_bleed_10pct_a`, the bleeder's sink at the limit |
+| `xoff` | SLEEP high, VIRTPWR forced to 0 | `i_rail_leak_a`, the cell's own leakage into the rail |
+
+The 50 nA is a pessimistic leakage into the rail per header. It stands for the domain's p+
+diffusions reverse-biased to the KAPWR n-well and the other switches' off current. An off hvt
+pfet leaks 3.3 pA/um at tt (`make devices`), so 50 nA stands for over 10 mm of pfet width.
+`i_bleed_awake_a` includes the driver's leakage, so it bounds the bleeder's own current.
+
+### Header detector (`hdrsw1_detector`)
+
+hdrsw_1 runs alone with an ideal KAPWR. A source forces VIRTPWR, SLEEPOUT carries 10 fF and
+SLEEP edges take 50 ps. Both thresholds are read at SLEEPOUT's 50 % crossing.
+
+| time | condition | figures |
+|---|---|---|
+| 0 to 5 ns | rail at VDD, SLEEP high from 1 to 3 ns | `t_sleepout_rise_ps`, `t_sleepout_fall_ps` |
+| 1 to 11 us | SLEEP low, VIRTPWR falls from VDD to 0 | `vrail_bad_pct` |
+| 13.9 us | awake, rail still at 0 | `sleepout_awake_rail0_pct` (row `hdrsw1_sleepout_held`) |
+| 14 to 24 us | VIRTPWR rises from 0 to VDD | `vrail_good_pct` (row `hdrsw1_rail_good`) |
+
+### Tap (`tap`)
+
+One operating point holds KAPWR at vdd and VPWR and VGND at 0 V, and prints the current from
+each supply in amperes. A short from KAPWR to either rail would read milliamperes.
+
+### Device sweep (`make devices`)
+
+Three pfet_01v8_hvt devices (W 1 um, L 0.15 um, source and body at VDD) are solved in one
+operating point. `xon` (gate and drain at 0) gives Ion, `xlin` (drain at VDD - 50 mV) the
+on-resistance and `xoff` (gate at VDD, drain at 0) Ioff. The deck runs at tt as written, and
+`make devices` runs it again at ss with its `.lib`, `.temp` and `.param vdd` lines rewritten.
