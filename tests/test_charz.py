@@ -1,9 +1,5 @@
-"""The characteriser (architecture 2.2, 9): the ends of a bisection, the reader of `meas`
-lines, the choice of the slowest side state, a missing netlist; and, at one point each,
-figures that signoff does not hold tightly, against a second method: leakage against a
-single .op, internal energy against C V^2 of the switched node, max_capacitance against a
-second simulation. The cell is tests/cases/charz/rkt_buf.spice, a hand-written buffer with
-50 fF on its inner node."""
+"""Characteriser tests."""
+import os
 import re
 import shutil
 import subprocess
@@ -11,12 +7,14 @@ from pathlib import Path
 
 import pytest
 
-from rekeep.charz import decks, liberty, models, run
+from rekeep.charz import __main__ as charz, decks, liberty, models, run
 from rekeep.charz.recipe import Arc, Cell, RecipeError, steps
 
 CASES = Path(__file__).parent / "cases" / "charz"
-NETLIST = CASES / "rkt_buf.spice"
 TT = decks.CORNERS["tt_025C_1v80"]
+
+# hand-written buffer, 50 fF on its inner node
+NETLIST = CASES / "rkt_buf.spice"
 C_MID = 50e-15
 
 BUF = Cell(name="rkt_buf", inputs={"A": "VPWR"}, outputs={"X": "VPWR"},
@@ -30,7 +28,7 @@ def ngspice():
         pytest.fail("ngspice is not installed")
 
 
-# --- bisection: its ends, and when it holds no answer
+# bisection ends
 
 def bisect_values(lo, hi, ref=5e-10):
     return {"lo_0": lo, "hi_0": hi, "ref_0": ref}
@@ -42,7 +40,7 @@ def test_bisection_returns_its_passing_end():
 
 
 def test_bisection_whose_answer_lies_just_past_its_last_step_fails():
-    # the cell failed at every step: hi was never moved from the interval's end
+    # hi never moved from the interval's end
     step = 3e-9 / 2 ** decks.BISECT_STEPS
     with pytest.raises(decks.DeckError, match="past the last step"):
         decks.bisection(bisect_values(2e-9 - step, 2e-9), 0, (-1e-9, 2e-9), "x")
@@ -72,7 +70,7 @@ def test_aborted_runs_fail_the_deck():
         decks.finished({}, "x")
 
 
-# --- the reader of meas and echo lines
+# meas and echo lines
 
 def test_meas_lines_are_read():
     text = ("d0_0_0              =  1.234500e-10\n"
@@ -94,7 +92,36 @@ def test_a_missing_meas_line_fails():
         decks.value(run.values("d0_0_1 = 1e-10\n"), "d0_0_0")
 
 
-# --- the slowest side state
+# progress lines
+
+def test_progress_line_of_each_finished_deck(tmp_path, monkeypatch, capsys):
+    """Two decks on a fake ngspice: the delay deck is reported as it ends, and the leakage
+    transient waits for its operating point."""
+    fake = tmp_path / "bin" / "ngspice"
+    fake.parent.mkdir()
+    fake.write_text("#!/bin/sh\necho 'x = 1'\n")
+    fake.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{fake.parent}{os.pathsep}{os.environ['PATH']}")
+    stage = [(BUF, TT, NETLIST, decks.DelayDeck(BUF, TT, NETLIST, BUF.arcs[0])),
+             (BUF, TT, NETLIST, decks.LeakageDeck(BUF, TT, NETLIST))]
+    progress = run.Progress(len(stage))
+
+    # run both decks, one at a time
+    results = charz.execute(stage, tmp_path / "work", 1, progress)
+    assert [result.values for result in results] == [{"x": 1.0}, {"x": 1.0}]
+    assert (tmp_path / "work" / "tt_025C_1v80" / "rkt_buf" / "leakage_leakage" / "deck.sp").is_file()
+
+    # read the one line
+    lines = capsys.readouterr().out.splitlines()
+    assert len(lines) == 1, lines
+    line = re.fullmatch(r"charz: tt_025C_1v80 rkt_buf delay_A_X (\d+\.\d) CPU-s, 1 left", lines[0])
+    assert line, lines[0]
+    assert float(line[1]) < 5
+    progress.done("tt_025C_1v80", "rkt_buf", "leakage_leakage", 12.34)
+    assert capsys.readouterr().out == "charz: tt_025C_1v80 rkt_buf leakage_leakage 12.3 CPU-s, 0 left\n"
+
+
+# slowest side state
 
 def side(delay, slew):
     return {"delay": [[delay]], "slew": [[slew]], "energy": [[delay * 1e-4]]}
@@ -105,7 +132,7 @@ def test_the_slowest_side_state_is_kept_in_either_order(order):
     slow, quick = side(3e-10, 9e-11), side(2e-10, 5e-11)
     pair = [(slow, quick)[i] for i in order]
     chosen = decks.worst(pair)
-    assert chosen["delay"][0][0] == 3e-10 and chosen["slew"][0][0] == 9e-11   # the slow state's own slew
+    assert chosen["delay"][0][0] == 3e-10 and chosen["slew"][0][0] == 9e-11
 
 
 def test_no_side_state_fails():
@@ -123,7 +150,7 @@ def test_a_pulse_width_with_no_case_fails():
         decks.longest([])
 
 
-# --- inputs that are missing or wrong
+# missing or wrong inputs
 
 def test_a_missing_extracted_netlist_fails(tmp_path):
     with pytest.raises(decks.DeckError, match="signoff extract"):
@@ -150,7 +177,7 @@ def test_a_garbled_sequence_fails(text):
         steps(text, ["A"])
 
 
-# --- second methods, at one point each (ngspice and the kit's models)
+# second methods, one point each
 
 @pytest.fixture(scope="module")
 def delay(tmp_path_factory):
@@ -161,9 +188,8 @@ def delay(tmp_path_factory):
 
 
 def test_internal_energy_is_c_v2_of_the_switched_node(delay):
-    """X falls as the inner node rises: the supplies charge 50 fF there, so fall_power (less
-    half the load's C V^2, which the split takes out) is C V^2 of that node and a little of
-    the devices'; X's rise charges only X's own node. A swapped edge or a factor 2 falls out."""
+    """X falls as the 50 fF inner node charges, so fall_power is about C V^2 of that node
+    and rise_power far less."""
     cv2 = C_MID * TT.vdd ** 2                                      # 162 fJ
     fall = delay["fall"]["energy"][0][0] + 0.5 * delay["loads"][0] * TT.vdd ** 2
     rise = delay["rise"]["energy"][0][0] + 0.5 * delay["loads"][0] * TT.vdd ** 2
@@ -172,8 +198,7 @@ def test_internal_energy_is_c_v2_of_the_switched_node(delay):
 
 
 def test_max_capacitance_gives_max_transition_in_a_second_simulation(delay, tmp_path):
-    """The probe's max_capacitance, simulated again as a plain load: the worse edge's 20-80 %
-    slew at the fastest input slew is MAX_TRANSITION."""
+    """The worse edge's slew at max_capacitance and the fastest input slew is MAX_TRANSITION."""
     cmax = delay["max_capacitance"]
     text = f"""* rkt_buf at max_capacitance: the second simulation of tests/test_charz.py
 .lib "{decks.models()}" tt
@@ -201,8 +226,7 @@ quit
 
 
 def test_leakage_matches_a_single_op(tmp_path):
-    """Each state's leakage (the characteriser's operating point from a transient's node
-    voltages) against one operating point of that state, written here by hand."""
+    """Each state's leakage against one hand-written operating point of that state."""
     ngspice()
     deck = decks.LeakageDeck(BUF, TT, NETLIST)
     first = run.run(deck.text(), tmp_path / "leak")
@@ -230,7 +254,7 @@ quit
     assert all(watts > 0 for watts in ops.values())
     for when, watts in ops.items():
         assert leak[when] == pytest.approx(watts, rel=0.02, abs=0)
-    # the two states differ by more than the tolerance, so a swap would show
+    # A swap of the states would show, because they differ by more than the tolerance.
     assert abs(ops["A"] - ops["!A"]) > 0.05 * max(ops.values()), ops
 
 

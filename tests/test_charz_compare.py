@@ -1,11 +1,4 @@
-"""rekeep.charz.compare: linear interpolation in load (and in slew off a Liberty grid) with hand
-values, nothing extrapolated, the ratio and difference the right way round (the bench files
-swapped must give the reciprocal), the report's lines, and missing or garbled input failing.
-
-tests/cases/charz/compare_rdfxtp_1.json, compare_dfxtp_1.json and compare_kit.lib are
-hand-written with made-up numbers: the characteriser's JSON (7 slew rows, each cell its own
-3 loads) and the kit's Liberty on small grids. The hand values are in the comments.
-"""
+"""Comparison report tests."""
 import copy
 import json
 import os
@@ -18,6 +11,8 @@ from rekeep.charz import compare
 from rekeep.charz.compare import CompareError
 from rekeep.charz.libread import LibertyError
 
+# The inputs are hand-written with made-up numbers: the characteriser's JSON (7 slew rows,
+# each cell its own 3 loads) and the kit's Liberty on small grids.
 CASES = Path(__file__).parent / "cases" / "charz"
 RDFXTP = CASES / "compare_rdfxtp_1.json"
 DFXTP = CASES / "compare_dfxtp_1.json"
@@ -95,7 +90,7 @@ def label_of(key) -> str:
     return dict(compare.ROWS)[key]
 
 
-# --- interpolation ------------------------------------------------------------------------
+# interpolation
 
 def test_interpolation_between_two_loads_hand_value():
     # 0.0034 pF lies 2.9/4.5 of the way from 0.0005 to 0.005 pF
@@ -145,7 +140,7 @@ def test_bilinear_rows_are_index_1():
     assert compare.bilinear([0.0, 1.0], [0.0, 1.0], table, 0.5, 0.25, "t") == pytest.approx(2.25)
 
 
-# --- the ratio ------------------------------------------------------------------------------
+# the ratio
 
 def test_ratio_both_orders():
     assert compare.ratio(0.3, 0.25, "t") == pytest.approx(1.2)
@@ -169,7 +164,7 @@ def test_report_ratio_is_rdfxtp_over_dfxtp_on_the_bench(tmp_path):
     assert row(text, label_of(("setup", "rise", *C1))) == ["0.040", "0.050", "0.051", "0.80", "-0.010"]
 
 
-# --- the figures ----------------------------------------------------------------------------
+# the figures
 
 def test_bench_figures_hand_values():
     # the RESTORE to Q arc (0.9 ns everywhere) comes first in the file and is not taken
@@ -195,7 +190,7 @@ def test_kit_slew_off_its_grid_is_interpolated_and_said(tmp_path):
                      "its figures there are interpolated linearly."]
 
 
-# --- the report -----------------------------------------------------------------------------
+# the report
 
 def test_report_lines(tmp_path):
     ss_text = KIT.read_text().replace("0.01, 0.5", "0.01, 0.7")     # every constraint grid
@@ -245,7 +240,7 @@ def test_no_pdk_root_and_no_kit_lib_fails(tmp_path, capsys, monkeypatch):
     assert not out.exists()
 
 
-# --- missing input fails --------------------------------------------------------------------
+# missing input
 
 def test_missing_json_fails(tmp_path):
     with pytest.raises(CompareError, match=r"absent\.json: no such file \(made by `python -m rekeep.charz lib`\)"):
@@ -303,7 +298,7 @@ def fails_after(tmp_path, edit, message):
         compare.bench_figures(path, "test")
 
 
-# --- garbled input fails --------------------------------------------------------------------
+# garbled input
 
 def test_garbled_json_fails(tmp_path):
     text = RDFXTP.read_text()
@@ -370,7 +365,7 @@ def test_kit_liberty_garbled_fails(tmp_path):
         compare.kit_figures(path)
 
 
-# --- the kit's own libraries, read in place -------------------------------------------------
+# the kit's own libraries, read in place
 
 def kit_lib(corner: str) -> Path:
     root = os.environ.get("PDK_ROOT")

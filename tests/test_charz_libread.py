@@ -1,5 +1,4 @@
-"""rekeep.charz.libread: what it reads, the tables, garbled input (which fails naming the
-line), and the kit's tt library read whole."""
+"""Liberty reader tests."""
 import os
 from pathlib import Path
 
@@ -28,7 +27,7 @@ def line_of(text: str, piece: str) -> int:
     return text[:text.index(piece)].count("\n") + 1
 
 
-# --- what it reads ------------------------------------------------------------------
+# what it reads
 
 def test_library_group_and_attributes():
     lib = libread.read(SMALL)
@@ -99,7 +98,7 @@ def test_table_1d_and_scalar():
     assert libread.table(slew, lib) == ([], [], [[0.05]])
 
 
-# --- tables that do not fit their index ------------------------------------------------
+# tables that do not fit their index
 
 RISE_VALUES = '''values ("0.011, 0.012, 0.013", \\
                   "0.021, 0.022, 0.023");'''
@@ -153,7 +152,7 @@ def test_unknown_template_fails():
         libread.table(fall, lib)
 
 
-# --- garbled files: each fails naming the line ------------------------------------------
+# garbled files, each failing at its line
 
 def test_group_never_closed_names_its_line():
     text = small_text().rstrip()
@@ -223,7 +222,7 @@ def test_empty_and_missing_files_fail(tmp_path):
         libread.read(tmp_path / "binary.lib")
 
 
-# --- the kit's library, read in place ---------------------------------------------------
+# the kit's library, read in place
 
 def test_kit_tt_library_read_whole():
     root = os.environ.get("PDK_ROOT")

@@ -1,12 +1,4 @@
-"""rekeep.charz.specify: each specify value of a generated model is the table entry its comment
-names, at the library's stated point (read back here with libread, independently of the
-writer); a checker that would not see a swapped rise and fall, a transposed table or a
-swapped index is no checker, so each is planted and must be caught. Missing and garbled
-input fails. The models compile with Icarus, and simulate with the delays they state.
-
-tests/cases/charz/specify_cells.lib is hand-written: made-up tables of rdfxtp_1, hdrsw_1 and
-aotap_1 (whose models are cells/NAME/NAME.v) and of two test cells (tests/cases/charz/*.v).
-"""
+"""Verilog specify tests."""
 import math
 import re
 import shutil
@@ -21,6 +13,8 @@ from rekeep.charz.specify import CONSTRAINT_POINT, DELAY_POINT, SpecifyError
 
 ROOT = Path(__file__).parent.parent
 CASES = Path(__file__).parent / "cases" / "charz"
+
+# hand-written tables of the three cells and two test cells
 LIB = CASES / "specify_cells.lib"
 FLOP, SWITCH, TAP = "sky130_rk_sc_hd__rdfxtp_1", "sky130_rk_sc_hd__hdrsw_1", "sky130_rk_sc_hd__aotap_1"
 GATE, DFF = "specify_gate", "specify_dff"
@@ -51,7 +45,7 @@ def section(text: str, cell: str) -> tuple[int, int]:
     return start, (nxt if nxt >= 0 else len(text))
 
 
-# --- the checker: reads a generated model back against the Liberty ----------------------
+# checker of a generated model against the Liberty
 
 LINE = re.compile(r"^    (?P<stmt>\S.*;)  // (?P<srcs>.+?) (?:of (?P<rel>\w+)->(?P<pin>\w+)|on (?P<on>\w+))"
                   r"(?P<larger> \(each the larger of rise and fall\))? at (?P<at>.+)$")
@@ -62,10 +56,10 @@ STMT = {
     "setuphold": re.compile(rf"^\$setuphold\((?:posedge|negedge) \w+, \w+, {NUM}, {NUM}\);$"),
     "width": re.compile(rf"^\$width\((?:posedge|negedge) \w+, {NUM}\);$"),
 }
-# the forms signoff reads (the brief's patterns): a path, and a timing check
+# the path and timing check forms that signoff reads
 SIGNOFF_PATH = re.compile(r"^\(\s*(?:(?:posedge|negedge)\s+)?[\w\s,]+?\s*[+-]?[=*]>\s*\(?\s*[\w\s,]+.*\)\s*=\s*\(.+\);")
 SIGNOFF_CHECK = re.compile(r"^\$(?:setuphold|setup|hold)\(\s*(?:(?:posedge|negedge)\s+)?\w+\s*,\s*\w+\s*,\s*.+\);")
-# template variable -> the coordinate of the comment it is, and the stated point's position
+# template variable -> (comment coordinate, stated position)
 ROLE = {
     "input_net_transition": ("rel", "slew", DELAY_POINT[0]),
     "total_output_net_capacitance": ("pin", "load", DELAY_POINT[1]),
@@ -169,7 +163,7 @@ def check(text: str, cell: str, lib_path: Path = LIB, pf: float = 1.0, ns: float
     return problems
 
 
-# --- the generated models are their tables' entries -------------------------------------
+# generated models against their tables
 
 @pytest.mark.parametrize("cell", CELLS)
 def test_each_value_is_the_entry_its_comment_names(cell):
@@ -245,7 +239,7 @@ def test_points_lie_off_the_diagonal():
     assert DELAY_POINT[0] != DELAY_POINT[1] and CONSTRAINT_POINT[0] != CONSTRAINT_POINT[1]
 
 
-# --- the checker catches what it is for -------------------------------------------------
+# planted errors the checker must catch
 
 def flop_text() -> str:
     return specify.generate(LIB, FLOP, source(FLOP))
@@ -298,7 +292,7 @@ def test_checker_catches_swapped_pulse_widths_and_a_missing_arc():
                                     "in specify but not in Liberty: []"]
 
 
-# --- the point's limits: a table just big enough, and one point short --------------------
+# tables at the point's limits
 
 TABLE = re.compile(r'(?P<head>(?:cell_rise|cell_fall|rise_constraint|fall_constraint) \("\w+"\) \{\n)'
                    r'(?P<body>.*?)(?P<tail>\n\s*\})', re.S)
@@ -367,7 +361,7 @@ def test_scalar_tables_give_their_one_entry(tmp_path):
     assert check(text, SWITCH, path) == []
 
 
-# --- units ------------------------------------------------------------------------------
+# units
 
 def test_load_unit_ff_and_time_unit_ps(tmp_path):
     path = edited_lib(tmp_path, 'capacitive_load_unit (1, "pf");', 'capacitive_load_unit (1, "ff");')
@@ -392,7 +386,7 @@ def test_missing_or_garbled_units_fail(tmp_path, old, new, message):
         specify.generate(edited_lib(tmp_path, old, new), SWITCH, source(SWITCH))
 
 
-# --- missing and garbled input fails ---------------------------------------------------
+# missing and garbled input
 
 def test_missing_cell_fails():
     with pytest.raises(SpecifyError, match=f"library specify_cells_tt_025C_1v80 has no cell sky130_rk_sc_hd__absent"):
@@ -445,7 +439,7 @@ def test_missing_liberty_fails(tmp_path, capsys):
     assert not out.exists()
 
 
-# Each edit applies to the first place its text is in: rdfxtp_1 (FLOP) is the library's first cell.
+# Each edit applies to the first place its text is in, and rdfxtp_1 is the library's first cell.
 @pytest.mark.parametrize("cell, old, new, message", [
     (FLOP, 'timing_type : "min_pulse_width";', 'timing_type : "recovery_rising";',
      "timing_type recovery_rising is not taken \\(taken: combinational, rising_edge"),
@@ -498,7 +492,7 @@ def test_missing_source_fails(tmp_path):
         specify.generate(LIB, GATE, tmp_path / "absent.v")
 
 
-# --- the command line --------------------------------------------------------------------
+# the command line
 
 def test_cli_writes_the_model(tmp_path):
     out = tmp_path / "verilog" / f"{FLOP}.v"
@@ -506,7 +500,7 @@ def test_cli_writes_the_model(tmp_path):
     assert out.read_text() == specify.generate(LIB, FLOP, source(FLOP))
 
 
-# --- Icarus: the models compile, and simulate with the delays they state ----------------
+# Icarus compile and simulation
 
 def icarus() -> None:
     for tool in ("iverilog", "vvp"):

@@ -1,16 +1,4 @@
-"""Characterise cells on signoff extract's netlists and write Liberty (architecture 2.2).
-
-    python -m rekeep.charz lib [--corner C ...] [--cores N]
-        rekeep's cells at both corners: build/charz/CORNER/CELL/DECK/ (each deck's folder),
-        build/charz/CORNER/CELL.json (the tables), build/lib/sky130_rk_sc_hd__CORNER.lib,
-        and build/charz/cpu.txt (each deck's CPU time)
-    python -m rekeep.charz kit CELL [--corner C ...]
-        a kit cell (delay and constraint decks only) into build/charz/kit/, for the
-        comparison beside rekeep's (architecture 4.3); its report is rekeep/charz/compare.py's
-
-The decks of one stage run side by side, `nproc` processes of one thread each; an arc
-whose output's loads come from another deck's probe waits for the second stage.
-"""
+"""Characterise cells and write Liberty."""
 from __future__ import annotations
 
 import argparse
@@ -55,12 +43,26 @@ def characterise(targets, work: Path, cores=None, only_timing=False):
     for cell, corner, netlist in targets:
         for deck in first_stage(cell, corner, netlist, only_timing):
             stage.append((cell, corner, netlist, deck))
-    probes, results = {}, execute(stage, work, cores)
-    # a leakage deck's operating point comes from its transient's node voltages
+    waiting = sum(not arc.probe for cell, _, _ in targets for arc in cell.arcs)
+    progress = run.Progress(len(stage) + waiting)
+
+    # run the first stage
+    probes, results = {}, execute(stage, work, cores, progress)
+
+    # run each leakage operating point from its transient's node voltages
     later = [(n, deck.followup(result.folder), result.folder / "op") for n, ((_, _, _, deck), result)
              in enumerate(zip(stage, results)) if isinstance(deck, decks.LeakageDeck)]
-    for (n, _, _), second in zip(later, run.pool([(text, folder) for _, text, folder in later], cores)):
+
+    def leaked(k, result):
+        n = later[k][0]
+        cell, corner, _, deck = stage[n]
+        progress.done(corner.name, cell.name, f"{deck.kind}_{deck.name}", results[n].cpu_s + result.cpu_s)
+
+    ops = run.pool([(text, folder) for _, text, folder in later], cores, leaked)
+    for (n, _, _), second in zip(later, ops):
         results[n] = (results[n], second)
+
+    # read the first stage's tables
     for (cell, corner, netlist, deck), result in zip(stage, results):
         if isinstance(result, tuple):
             first, result = result
@@ -72,6 +74,8 @@ def characterise(targets, work: Path, cores=None, only_timing=False):
         merge(tables.setdefault((cell.name, corner.name), {}), deck, found)
         if isinstance(deck, decks.DelayDeck):
             probes[(cell.name, corner.name, deck.arc.pin)] = found["loads"]
+
+    # run the arcs on a probed output's loads
     second = []
     for cell, corner, netlist in targets:
         for arc in cell.arcs:
@@ -80,15 +84,22 @@ def characterise(targets, work: Path, cores=None, only_timing=False):
                 if loads is None:
                     raise CharzError(f"{cell.name}: no arc probes output {arc.pin}")
                 second.append((cell, corner, netlist, decks.DelayDeck(cell, corner, netlist, arc, loads)))
-    for (cell, corner, netlist, deck), result in zip(second, execute(second, work, cores)):
+    for (cell, corner, netlist, deck), result in zip(second, execute(second, work, cores, progress)):
         cpu.append((corner.name, cell.name, deck.kind, deck.name, result.cpu_s))
         merge(tables[(cell.name, corner.name)], deck, deck.tables(result.values))
     return tables, cpu
 
 
-def execute(stage, work: Path, cores):
+def execute(stage, work: Path, cores, progress=None):
+    """Run one stage's decks, reporting each but a leakage transient as it ends."""
     jobs = [(deck.text(), work / corner.name / cell.name / f"{deck.kind}_{deck.name}") for cell, corner, _, deck in stage]
-    return run.pool(jobs, cores)
+
+    def finished(n, result):
+        cell, corner, _, deck = stage[n]
+        if progress is not None and not isinstance(deck, decks.LeakageDeck):
+            progress.done(corner.name, cell.name, f"{deck.kind}_{deck.name}", result.cpu_s)
+
+    return run.pool(jobs, cores, finished)
 
 
 def merge(into: dict, deck, found: dict):
@@ -141,6 +152,7 @@ def main(argv=None) -> int:
     args = parser.parse_args(argv)
     corners = [decks.CORNERS[name] for name in (args.corner or sorted(decks.CORNERS, reverse=True))]
     try:
+        # characterise a kit cell's timing for the comparison
         if args.what == "kit":
             chosen = [cells.KIT[name] for name in args.cells] if args.cells else list(cells.KIT.values())
             work = args.work / "kit"
@@ -151,10 +163,14 @@ def main(argv=None) -> int:
             total = write_cpu(work / "cpu.txt", cpu)
             print(f"charz: {len(cpu)} decks, {total:.0f} CPU-s (build/charz/kit/cpu.txt)")
             return 0
+
+        # characterise the library's cells
         targets = [(cell, corner, args.extracted / f"{cell.name}.spice") for cell in cells.LIBRARY.values() for corner in corners]
         tables, cpu = characterise(targets, args.work, args.cores)
         for (name, corner), found in tables.items():
             save(args.work / corner / f"{name}.json", found)
+
+        # write one Liberty a corner
         args.out.mkdir(parents=True, exist_ok=True)
         for corner in corners:
             entries = [(models.MODELS[name], tables.get((name, corner.name)), area(args.lef / f"{name}.lef"))

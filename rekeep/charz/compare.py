@@ -1,29 +1,4 @@
-"""rdfxtp_1 beside the kit's dfxtp_1: the same benches, the same corner (architecture 4.3).
-
-    python -m rekeep.charz.compare --run "DATE, COMMIT" --out doc/charz_compare.md
-        [--charz build/charz] [--kit build/charz/kit] [--kit-lib $PDK_ROOT/.../sky130_fd_sc_hd/lib]
-
-A short Markdown report with one table for each corner (CORNERS). Its three columns of figures
-are rdfxtp_1 and dfxtp_1 on rekeep's benches (the characteriser's JSON tables,
-CHARZ/CORNER/sky130_rk_sc_hd__rdfxtp_1.json and KIT/CORNER/sky130_fd_sc_hd__dfxtp_1.json, in SI
-units) and dfxtp_1 in the kit's own Liberty (KIT_LIB/sky130_fd_sc_hd__CORNER.lib), then the ratio
-and the difference of rdfxtp_1 and dfxtp_1 on the same bench. The figures:
-
-- CLK to Q delay, rise and fall, at input slew SLEWS[2] (0.0531 ns) and the loads LOADS_PF;
-- setup and hold of D, rise and fall, at the (CLK slew, D slew) points CONSTRAINT_POINTS;
-- Q's max_capacitance.
-
-The JSON tables hold no slew axis: their rows are recipe.SLEWS and recipe.CONSTRAINT_SLEWS, in
-order. Each cell has its own loads, so every delay is read at the stated load linearly between
-the table's two loads around it (as a Liberty reader does); the same for a slew that is not one
-of a Liberty table's points (the kit's ss_100C_1v60 grid is not the tt grid), which the report
-then says under its table. A point outside a table's range fails: nothing is extrapolated.
-
-The first line of the report says what made it and from which files; the second is --run, the
-caller's statement of the run (its date and `git rev-parse --short HEAD` of the working tree).
-A missing file, a missing key, a table of the wrong size, a value that is not a number, or
-anything the Liberty reader does not take fails with a message, and no report is written.
-"""
+"""rdfxtp_1 beside the kit's dfxtp_1."""
 from __future__ import annotations
 
 import argparse
@@ -38,19 +13,19 @@ from .libread import Group, LibertyError
 from .recipe import CONSTRAINT_SLEWS, SLEWS
 from .specify import SpecifyError, units
 
-CORNERS = tuple(decks.CORNERS)                         # the characteriser's corners
+CORNERS = tuple(decks.CORNERS)
 REKEEP_CELL = "sky130_rk_sc_hd__rdfxtp_1"
 KIT_CELL = "sky130_fd_sc_hd__dfxtp_1"
 KIT_LIB = "sky130A/libs.ref/sky130_fd_sc_hd/lib"      # under $PDK_ROOT
 
-SLEW_NS = SLEWS[2] * 1e9                                # CLK slew of the delays, ns
-LOADS_PF = (0.0005, 0.0034, 0.0236)                     # Q loads of the delays, pF
-# (CLK slew, D slew) of setup and hold, ns
-CONSTRAINT_POINTS = tuple((s * 1e9, s * 1e9) for s in CONSTRAINT_SLEWS[:2])
+# points of the figures, ns and pF
+SLEW_NS = SLEWS[2] * 1e9                                # CLK slew of the delays
+LOADS_PF = (0.0005, 0.0034, 0.0236)                     # Q loads of the delays
+CONSTRAINT_POINTS = tuple((s * 1e9, s * 1e9) for s in CONSTRAINT_SLEWS[:2])   # (CLK slew, D slew)
 EDGES = ("rise", "fall")
 CHECKS = ("setup", "hold")
 
-# row key -> label; a key is ("delay", edge, load pF), (check, edge, CLK ns, D ns) or ("max_capacitance",)
+# rows: ("delay", edge, load pF), (check, edge, CLK ns, D ns) or ("max_capacitance",)
 ROWS = [(("delay", edge, load), f"CLK to Q {edge} delay, ns (CLK {SLEW_NS:.3g} ns, Q {load:g} pF)")
         for edge in EDGES for load in LOADS_PF]
 ROWS += [((check, edge, clk, d), f"{check} of D {edge}, ns (CLK {clk:.3g} ns, D {d:.3g} ns)")
@@ -62,7 +37,7 @@ class CompareError(ValueError):
     pass
 
 
-# --- interpolation --------------------------------------------------------------------------
+# interpolation
 
 def on_grid(axis: list[float], x: float) -> int | None:
     """The position of x in axis (to a part in 1e9 of the axis's span), or None."""
@@ -71,8 +46,7 @@ def on_grid(axis: list[float], x: float) -> int | None:
 
 
 def interpolate(axis: list[float], values: list[float], x: float, what: str) -> float:
-    """values at x: on a point of axis, its value; between two points, linear between them.
-    axis must rise; x outside axis[0] ... axis[-1] fails (nothing is extrapolated)."""
+    """values at x, linear between two points of a rising axis and never extrapolated."""
     if len(axis) < 2 or len(axis) != len(values):
         raise CompareError(f"{what}: {len(axis)} points and {len(values)} values; need two or more of each, as many")
     if any(b <= a for a, b in zip(axis, axis[1:])):
@@ -100,7 +74,7 @@ def ratio(numerator: float, denominator: float, what: str) -> float:
     return numerator / denominator
 
 
-# --- the characteriser's JSON ---------------------------------------------------------------
+# the characteriser's JSON
 
 def load_json(path: Path, made_by: str) -> dict:
     if not path.is_file():
@@ -143,6 +117,8 @@ def grid(value, rows: int, cols: int, where: str, scale: float) -> list[list[flo
 def bench_figures(path: Path, made_by: str) -> dict:
     """The report's figures (ns, pF) of one cell at one corner from the characteriser's JSON."""
     data = load_json(path, made_by)
+
+    # find the one CLK to Q arc
     arcs = get(data, "arcs", str(path))
     if not isinstance(arcs, list) or not all(isinstance(a, dict) for a in arcs):
         raise CompareError(f"{path}: arcs: expected a list of objects")
@@ -154,6 +130,8 @@ def bench_figures(path: Path, made_by: str) -> dict:
     if not isinstance(loads_f, list):
         raise CompareError(f"{where}: loads: expected a list, found {type(loads_f).__name__}")
     loads = [number(v, f"{where}: loads[{i}]") * 1e12 for i, v in enumerate(loads_f)]
+
+    # read its delays at each load
     slews = [s * 1e9 for s in SLEWS]
     figures = {}
     for edge in EDGES:
@@ -162,6 +140,8 @@ def bench_figures(path: Path, made_by: str) -> dict:
         for load in LOADS_PF:
             figures[("delay", edge, load)] = bilinear(slews, loads, table, SLEW_NS, load, at,
                                                       ("input slew, ns", "load, pF"))
+
+    # read setup and hold at each point
     cons = get(data, "constraints", str(path))
     cslews = [s * 1e9 for s in CONSTRAINT_SLEWS]
     for check in CHECKS:
@@ -172,6 +152,8 @@ def bench_figures(path: Path, made_by: str) -> dict:
             for clk, d in CONSTRAINT_POINTS:
                 figures[(check, edge, clk, d)] = bilinear(cslews, cslews, table, clk, d, at,
                                                           ("CLK slew, ns", "D slew, ns"))
+
+    # read Q's max_capacitance
     cap = number(get(get(data, "max_capacitance", str(path)), "Q", f"{path}: max_capacitance"),
                  f"{path}: max_capacitance: Q") * 1e12
     if cap <= 0:
@@ -180,7 +162,7 @@ def bench_figures(path: Path, made_by: str) -> dict:
     return figures
 
 
-# --- the kit's Liberty ----------------------------------------------------------------------
+# the kit's Liberty
 
 def one_timing(pin: Group, timing_type: str, where: str) -> Group:
     found = [t for t in pin.findall("timing")
@@ -206,8 +188,8 @@ def lib_table(lib: Group, timing: Group, kind: str, variables: tuple[str, str], 
 
 
 def kit_figures(path: Path) -> tuple[dict, list[str]]:
-    """The report's figures (ns, pF) of the kit's dfxtp_1 in its Liberty, and a note for each
-    slew that is not a point of the kit's table (its figures there are interpolated)."""
+    """The kit's dfxtp_1 figures (ns, pF), and a note for each slew off the kit's grid."""
+    # find the cell and its pins
     lib = libread.read(path)
     try:
         u = units(lib)
@@ -221,6 +203,8 @@ def kit_figures(path: Path) -> tuple[dict, list[str]]:
         pins[name] = cell.find("pin", name)
         if pins[name] is None:
             raise CompareError(f"{cell.where}: {KIT_CELL} has no pin {name}")
+
+    # read the delays, noting a slew off the grid
     figures, off = {}, {}
     timing = one_timing(pins["Q"], "rising_edge", f"{KIT_CELL} pin Q")
     for edge in EDGES:
@@ -232,6 +216,8 @@ def kit_figures(path: Path) -> tuple[dict, list[str]]:
         for load in LOADS_PF:
             figures[("delay", edge, load)] = bilinear(i1, i2, values, SLEW_NS, load, f"{path}: {KIT_CELL} {kind}",
                                                       ("input slew, ns", "load, pF"))
+
+    # read setup and hold, noting slews off the grid
     for check in CHECKS:
         timing = one_timing(pins["D"], f"{check}_rising", f"{KIT_CELL} pin D")
         for edge in EDGES:
@@ -245,6 +231,8 @@ def kit_figures(path: Path) -> tuple[dict, list[str]]:
                 figures[(check, edge, clk, d)] = bilinear(i1, i2, values, clk, d,
                                                           f"{path}: {KIT_CELL} {check}_rising {kind}",
                                                           ("CLK slew, ns", "D slew, ns"))
+
+    # read Q's max_capacitance
     cap = pins["Q"].attrs.get("max_capacitance")
     try:
         figures[("max_capacitance",)] = float(cap) * u.pf
@@ -256,11 +244,11 @@ def kit_figures(path: Path) -> tuple[dict, list[str]]:
     return figures, notes
 
 
-# --- the report -----------------------------------------------------------------------------
+# the report
 
 def fixed(value: float, places: int) -> str:
     text = f"{value:.{places}f}"
-    return text.lstrip("-") if float(text) == 0 else text     # no "-0.000"
+    return text.lstrip("-") if float(text) == 0 else text
 
 
 def corner_table(corner: str, rdfxtp: dict, dfxtp: dict, kit: dict, notes: list[str]) -> list[str]:
@@ -287,10 +275,11 @@ def render(run: str, sources: list[str], corners: list[tuple[str, dict, dict, di
              "",
              "# rdfxtp_1 beside the kit's dfxtp_1",
              "",
-             "rdfxtp_1 and dfxtp_1 on rekeep's delay and constraint benches (the extracted cells), and "
-             "dfxtp_1 in the kit's Liberty, at the same corner. Delays linear in load between each "
-             "table's points (each cell has its own loads); setup and hold at the stated CLK and D slews. "
-             "Ratio and difference: rdfxtp_1 against dfxtp_1 on the same bench.",
+             "Each table gives rdfxtp_1 and dfxtp_1 on rekeep's delay and constraint benches, both "
+             "extracted, and dfxtp_1 in the kit's own Liberty, all at the same corner. Each delay is "
+             "interpolated linearly in load between its table's points, because every cell has its own "
+             "loads. Setup and hold are read at the CLK and D slews of each row. The ratio and the "
+             "difference compare rdfxtp_1 with dfxtp_1 on the same bench.",
              ""]
     for at, (corner, rdfxtp, dfxtp, kit, notes) in enumerate(corners):
         lines += ([""] if at else []) + corner_table(corner, rdfxtp, dfxtp, kit, notes)
@@ -332,7 +321,7 @@ def main(argv=None) -> int:
         print(f"compare: error: {exc}", file=sys.stderr)
         return 1
     args.out.parent.mkdir(parents=True, exist_ok=True)
-    args.out.write_text(text)    # only once the whole text is made: a failure writes nothing
+    args.out.write_text(text)
     print(f"compare: wrote {args.out}")
     return 0
 

@@ -1,20 +1,4 @@
-"""ngspice decks from the templates in rekeep/charz/templates/, and the tables read back
-from what they print (architecture 2.2, design review B1).
-
-Three kinds of deck, each one ngspice process with one thread:
-- DelayDeck: one delay arc, 7 input slews x 7 loads (one copy of the cell a load); delay,
-  slew and the output's internal energy. The arc that probes an output first finds its
-  max_capacitance (the load at which its slew reaches MAX_TRANSITION at the fastest input
-  slew, from two probe loads) and the 7 loads from LIGHTEST to it.
-- BisectDeck: setup and hold (3 x 3) and minimum pulse width (3), each by bisection in
-  the deck's .control loop, a stated count of steps.
-- StaticDeck: pin capacitance and internal energy of quiet toggles over the 7 slews, and
-  leakage per state.
-
-Thresholds as the kit's: delay at 50 %, slew from 20 to 80 % of the output's swing, input
-ramps straight (recipe.RAMP). Every figure comes from a `meas` or `echo` line
-`name = value`; a missing or unreadable one fails (run.values).
-"""
+"""ngspice decks and the tables read back from them."""
 from __future__ import annotations
 
 import dataclasses
@@ -30,30 +14,27 @@ from .recipe import (CONSTRAINT_SLEWS, LIGHTEST, MAX_TRANSITION, RAMP, SLEWS, Re
 
 TEMPLATES = Path(__file__).parent / "templates"
 MODELS = "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice"   # the library signoff simulates with
-# ngspice 45's KLU took 4.7 s for a flop's transient that its default solver ran in 0.26 s.
-# reltol 3e-3 against 1e-3 (rdfxtp_1, tt, CLK to Q, one run of this issue): delay 0.3 ps
-# and energy 0.35 % apart, 30 % less CPU; 1e-2 moved the delay by 19 ps (2.7 %)
+
+# simulator options
 OPTIONS = "method=gear reltol=3e-3 chgtol=1e-16 abstol=1e-13"
-# Decks that time an edge take trtol 0.5: ngspice's default (7) lets the step grow past a
-# fast output edge, whose crossings then come from a straight line between far points
-# (hdrsw_1, tt, 0.65 ns input slew, 3.3 fF: slew 132 ps against 75 ps at trtol 0.15, as
-# signoff runs); trtol 0.5 gave 76 ps for 2.3 times the CPU. A bisection's pass or fail
-# rests on such a crossing too: at trtol 7 the kit's dfxtp_1 gave setup tables with
-# entries 0.4 to 1.6 ns off their neighbours (tt, CLK slew 0.5 and 1.5 ns), at 0.5 none
-# (1.8 times the CPU; this issue). Integrals and operating points need no such step.
+# Decks that time an edge take trtol 0.5. At ngspice's default (7) the step grows past a fast
+# output edge, whose crossings then come from a straight line between far points, and a
+# bisection's pass or fail rests on such a crossing too.
 DELAY_OPTIONS = OPTIONS + " trtol=0.5"
-DELAY_TMAX = "1n"   # trtol sets the step at an edge; between edges nothing moves
+DELAY_TMAX = "1n"   # trtol sets the step at an edge, and between edges nothing moves
 TSTEP, TMAX = "20p", "200p"
-PROBE_LOADS = (20e-15, 80e-15)   # two loads in the output's linear range, F
-BISECT_STEPS = 10                # steps of every bisection: resolution 3 ns / 2^10 = 2.9 ps (architecture 2.2 planned 12; 10 keep the budget)
-PUSHOUT = 1.1                    # a constraint holds while the output's delay is at most 10 % late (the kit's violation_delay_degrade_pct)
-MARGIN = 1.3e-9                  # a measurement window opens this long before its edge (half the longest ramp, and more)
-# Bisection intervals of the gap, s: (low end, which must fail; high end, which must pass;
-# the far gap of the reference run). A setup's data edge leads the clock by the gap, a
-# hold's trails it; a pulse is the gap wide.
+
+# grids, bisections and windows
+PROBE_LOADS = (20e-15, 80e-15)   # in the output's linear range, F
+BISECT_STEPS = 10                # 3 ns / 2^10 = 2.9 ps
+PUSHOUT = 1.1                    # the kit's violation_delay_degrade_pct of 10
+MARGIN = 1.3e-9                  # a window opens this long before its edge, over half the longest ramp
+# Bisection intervals of the gap, s: the low end, which must fail, the high end, which must
+# pass, and the far gap of the reference run. A setup's data edge leads the clock by the
+# gap, a hold's trails it, and a pulse is the gap wide.
 INTERVALS = {"setup": (-1e-9, 2e-9, 3e-9), "hold": (-2e-9, 1e-9, 2e-9), "pulse": (0.0, 3e-9, 3.5e-9)}
-BISECT_SETTLE = 6e-9             # slots of the bisection's measured steps, s (the gaps above fit inside)
-TOGGLE_SETTLE = 5e-9             # slots of a toggle's measured steps, s
+BISECT_SETTLE = 6e-9             # slot of a bisection's measured step, s
+TOGGLE_SETTLE = 5e-9             # slot of a toggle's measured step, s
 
 
 class DeckError(RuntimeError):
@@ -72,6 +53,7 @@ CORNERS = {"tt_025C_1v80": Corner("tt_025C_1v80", "tt", 1.8, 25),
            "ss_100C_1v60": Corner("ss_100C_1v60", "ss", 1.6, 100)}
 
 
+# Fields are written @name, because ngspice's control language takes $.
 class Template(string.Template):
     delimiter = "@"
 
@@ -107,7 +89,7 @@ def si(value: float) -> str:
 
 
 class Deck:
-    """What every deck shares: the corner, the netlist, copies of the cell."""
+    """The corner, the netlist and copies of the cell."""
 
     kind = ""
 
@@ -126,7 +108,7 @@ class Deck:
         return [port for port, level in self.cell.supplies.items() if level == "vdd"]
 
     def copy(self, tag: str, shared_inputs: bool) -> list[str]:
-        """Lines of one copy: its supply sources and its instance. Outputs are OUT_tag."""
+        """One copy's supply sources and instance, whose outputs are OUT_tag."""
         nodes = []
         for port in self.ports:
             if port in self.cell.inputs:
@@ -150,9 +132,11 @@ class Deck:
                 for port in self.powered()]
 
     def joules(self, values: dict, prefix: str, k: int) -> float:
-        """Energy from the supplies over the window. Leakage (pA over ns, well under 1 fJ)
-        is not taken out: the current at the window's end is still the tail of the edge
-        (inner nodes settling, nA), and taking that out as if it were leakage would be wrong."""
+        """Energy from the supplies over the window.
+
+        Leakage is left in, because the current at the window's end is still the edge's tail
+        and taking it out as leakage would be wrong.
+        """
         return sum(-self.corner.vdd * value(values, f"{prefix}_q{port.lower()}_{k}") for port in self.powered())
 
     def head(self, template: str, title: str, **fields) -> str:
@@ -162,8 +146,7 @@ class Deck:
 
 
 def alters(source: str, text: str, prefix: str, pad: str = "") -> tuple[list[str], list[str]]:
-    """Control lines that set a source's pwl() from its point expressions, evaluated as
-    .control vectors of the same names (alter needs no reset), and the lines that make
+    """Control lines that `alter` a source's pwl() from its points, and the lines that make
     those vectors first, outside any loop."""
     points = re.findall(r"\{([^{}]*)\}", text)
     if not points or len(points) % 2:
@@ -189,7 +172,7 @@ def edge_of(step: recipe.Step, pin: str, before: int) -> str:
 
 
 class DelayDeck(Deck):
-    """One arc: delay, slew and internal energy at 7 slews x 7 loads."""
+    """Delay, slew and internal energy of one arc at 7 slews x 7 loads."""
 
     kind = "delay"
 
@@ -200,8 +183,8 @@ class DelayDeck(Deck):
             raise DeckError(f"{cell.name} {arc.related}->{arc.pin} needs the load grid of its output's probe")
         self.seq = steps(arc.seq, list(cell.inputs))
         self.at = times(self.seq, cell.settle)
-        # a related pin with no quiet toggle takes its capacitance from this deck: the charge
-        # from its source (shared by the 7 copies) over each measured edge
+        # A related pin with no quiet toggle takes its capacitance here, from the charge of
+        # its source, which the 7 copies share.
         self.input_charge = arc.related not in [quiet.pin for quiet in cell.quiet]
         self.measured = [at for at, step in enumerate(self.seq) if step.measured]
         if len(self.measured) != len(arc.edges):
@@ -214,9 +197,13 @@ class DelayDeck(Deck):
     def text(self) -> str:
         cell, out = self.cell, self.arc.pin.lower()
         initial = PROBE_LOADS + (LIGHTEST,) * 5 if self.arc.probe else self.loads
+
+        # place one copy a load
         circuit = self.sources(self.seq, None)
         for c in range(7):
             circuit += self.copy(str(c), shared_inputs=True) + [f"c{out}_{c} {out}_{c} 0 {{cl{c}}}"]
+
+        # measure each edge of each copy
         measures = []
         for m, (edge, (t0, t1)) in enumerate(zip(self.arc.edges, self.windows())):
             for c in range(7):
@@ -228,23 +215,22 @@ class DelayDeck(Deck):
             if self.input_charge:
                 measures.append(f"  meas tran q{m}_$&k integ i(v{self.arc.related.lower()}) from={si(t0)} to={si(t1)}")
         return self.head("delay.sp", f"{cell.name} {self.arc.related} to {self.arc.pin}, {self.corner.name}",
-                         arc=f"{self.arc.related} to {self.arc.pin} ({self.arc.kind})",
-                         probe_note=("a first run at the fastest slew with two probe loads sets max_capacitance "
-                                     "and the load grid." if self.arc.probe else "the loads are the output's grid."),
                          slew0=si(SLEWS[0]), nslews=len(SLEWS),
                          params=".param " + " ".join(f"cl{c}={si(load)}" for c, load in enumerate(initial)),
                          circuit="\n".join(circuit), options=DELAY_OPTIONS,
-                         probe=self.probe() if self.arc.probe else "* no probe: the loads are given",
+                         probe=self.probe() if self.arc.probe else "* take the loads of the output's probe",
                          slews="\n".join(f"let slews[{k}] = {si(s)}" for k, s in enumerate(SLEWS)),
                          tstep=TSTEP, tmax=DELAY_TMAX, tstop=si(end(self.seq, self.cell.settle)),
                          measures="\n".join(measures))
 
     def probe(self) -> str:
-        """At the fastest slew, the output's slew at the two probe loads (copies 0 and 1); a
-        straight line through them reaches MAX_TRANSITION at max_capacitance, the worse edge's."""
-        out, lines = self.arc.pin.lower(), ["let s = slews[0]", "alterparam sl = $&s", "reset",
+        """Control lines that find max_capacitance and the load grid at the fastest slew."""
+        out, lines = self.arc.pin.lower(), ["* probe max_capacitance at the fastest slew",
+                                            "let s = slews[0]", "alterparam sl = $&s", "reset",
                                             f"tran {TSTEP} {si(end(self.seq, self.cell.settle))} 0 {DELAY_TMAX}"]
         (c0, c1), names = PROBE_LOADS, []
+
+        # fit a line through each edge's two probe slews
         for m, (edge, (t0, _)) in enumerate(zip(self.arc.edges, self.windows())):
             for c in (0, 1):
                 lines += [f"let pl{m}{c} = -1", f"let ph{m}{c} = -1",
@@ -255,6 +241,8 @@ class DelayDeck(Deck):
             lines += [f"let pb{m} = (ps{m}1 - ps{m}0) / {si(c1 - c0)}",
                       f"let pc{m} = {si(c0)} + ({si(MAX_TRANSITION)} - ps{m}0) / pb{m}"]
             names.append(f"pc{m}")
+
+        # keep the worse edge, then spread the loads geometrically
         lines.append(f"let cm = {names[0]}")
         for name in names[1:]:
             lines += [f"if {name} < cm", f"  let cm = {name}", "end"]
@@ -267,6 +255,8 @@ class DelayDeck(Deck):
     def tables(self, values: dict) -> dict:
         """{"loads": [...], "max_capacitance": F (probe only), edge: {"delay", "slew", "energy"}: 7 x 7}."""
         found = {}
+
+        # check the probe's loads
         if self.arc.probe:
             found["max_capacitance"] = value(values, "max_capacitance")
             loads = [value(values, f"load_{c}") for c in range(7)]
@@ -279,6 +269,8 @@ class DelayDeck(Deck):
         else:
             loads = list(self.loads)
         found["loads"] = loads
+
+        # read each side state, then keep the slowest
         sides = {}
         for m, (edge, (t0, t1)) in enumerate(zip(self.arc.edges, self.windows())):
             delay, slew, energy = [], [], []
@@ -288,12 +280,14 @@ class DelayDeck(Deck):
                     t50 = value(values, f"d{m}_{c}_{k}")
                     row_d.append(t50 - self.at[self.measured[m]])
                     row_s.append(abs(value(values, f"h{m}_{c}_{k}") - value(values, f"l{m}_{c}_{k}")))
-                    # the kit's split: each edge's energy from the supplies less half the load's C V^2
+                    # split as the kit does, less half the load's C V^2
                     row_e.append(self.joules(values, f"e{m}_{c}", k) - 0.5 * loads[c] * self.corner.vdd ** 2)
                 delay.append(row_d), slew.append(row_s), energy.append(row_e)
             sides.setdefault(edge, []).append({"delay": delay, "slew": slew, "energy": energy})
         for edge, tables in sides.items():
             found[edge] = worst(tables)
+
+        # take the related pin's capacitance from its charge
         if self.input_charge:
             caps, level = {}, self.seq[0].levels[self.arc.related]
             for m, i in enumerate(self.measured):
@@ -307,10 +301,7 @@ class DelayDeck(Deck):
 
 
 def worst(sides: list[dict]) -> dict:
-    """One table set from an edge's side states (the arc's measured steps that make the same
-    output edge from different levels of the other inputs): entry by entry, the side state
-    with the longest delay, and that state's slew and energy (signoff's arcs check holds a
-    delay to the slowest side state its when allows)."""
+    """Entry by entry, the side state with the longest delay, with its own slew and energy."""
     if not sides:
         raise DeckError("no side state to choose from")
     chosen = {kind: [list(row) for row in sides[0][kind]] for kind in ("delay", "slew", "energy")}
@@ -323,17 +314,19 @@ def worst(sides: list[dict]) -> dict:
     return chosen
 
 
-# The four cases of a data pin against a rising clock edge: its level before the prelude,
-# after it and after the placed edge, the placed edge's side of the clock (-1 before: a
-# setup; +1 after: a hold), and the output's level after the clock edge.
+# The four cases of a data pin against a rising clock edge: its levels before the prelude,
+# after it and after the placed edge, the placed edge's side of the clock (-1 for a setup,
+# +1 for a hold), and the output's level after the clock edge.
 CASES = (("setup", "rise", 0, 0, 1, -1, 1), ("setup", "fall", 1, 1, 0, -1, 0),
          ("hold", "rise", 1, 0, 1, 1, 0), ("hold", "fall", 0, 1, 0, 1, 1))
 
 
 class ConstraintDeck(Deck):
-    """Setup and hold of a data pin (3 related x 3 constrained slews, both edges) by
-    bisection, on one copy of the cell: its runs share no time points with another copy's,
-    which in one circuit cost every copy the union of all copies' points."""
+    """Setup and hold of a data pin by bisection.
+
+    The deck holds one copy of the cell, because copies in one circuit would each take the
+    time points of all.
+    """
 
     kind = "constraint"
 
@@ -357,18 +350,24 @@ class ConstraintDeck(Deck):
 
     def text(self) -> str:
         cell, con = self.cell, self.con
+
+        # drive the data pin from the case's variables
         sources = {pin: pwl(self.seq, pin, self.settle) for pin in cell.inputs if pin != con.pin}
         sources[con.pin] = self.data()
         circuit = [f"v{pin.lower()} {pin.lower()} 0 {text}" for pin, text in sources.items()]
         circuit += self.copy("0", shared_inputs=True)
         out = f"{con.output.lower()}_0"
         circuit.append(f"c{out} {out} 0 {si(LIGHTEST)}")
+
+        # alter the slewed sources in the loops
         clock, made = [], []
         for n, (pin, text) in enumerate(sources.items()):
             if pin != con.pin and "sl" in text:
                 lines, first = alters(f"v{pin.lower()}", text, f"ck{n}_", "  ")
                 clock, made = clock + lines, made + first
         data, first = alters(f"v{con.pin.lower()}", sources[con.pin], "dp", "      ")
+
+        # list the four cases as vectors
         cases = [f"let {name} = vector(4)" for name in ("cda", "cdb", "cdc", "csg", "cex", "clo", "chi", "cfar")]
         for c, (kind, _, da, db, dc, sg, ex) in enumerate(CASES):
             lo, hi, far = INTERVALS[kind]
@@ -389,10 +388,7 @@ class ConstraintDeck(Deck):
         return text
 
     def tables(self, values: dict) -> dict:
-        """{("setup"|"hold", pin, edge): 3 x 3 [related][constrained]}: each the bisection's
-        passing end. An end of the interval that no step moved holds no answer: the cell
-        never passed (the answer lies past the last step) or never failed (it lies before
-        the first), and the deck fails."""
+        """{("setup"|"hold", pin, edge): 3 x 3 [related][constrained]}."""
         found, n = {}, len(CONSTRAINT_SLEWS)
         finished(values, self.cell.name)
         for k in range(n):
@@ -412,8 +408,7 @@ def finished(values: dict, where: str):
 
 
 def bisection(values: dict, idx, interval, where: str) -> float:
-    """The passing end of bisection idx, checked: it has a reference delay, each end of the
-    interval was moved by some step, and it closed to the stated resolution."""
+    """The passing end of bisection idx, failing where no step moved an end of the interval."""
     lo, hi = interval
     if value(values, f"ref_{idx}") <= 0:
         raise DeckError(f"{where}: no reference delay at the far gap")
@@ -428,15 +423,14 @@ def bisection(values: dict, idx, interval, where: str) -> float:
 
 
 class PulseDeck(Deck):
-    """The minimum pulse width of each pulse (3 slews; high and low, the output moving
-    either way) by bisection, the cases one after another on one copy of the cell."""
+    """Minimum pulse widths by bisection, the cases in turn on one copy."""
 
     kind = "pulse"
 
     def __init__(self, cell, corner, netlist):
         super().__init__(cell, corner, netlist, "pulses")
         self.settle = BISECT_SETTLE
-        self.cases = []   # (pulse, edge, seq, the output's level after, whether its second edge moves it)
+        self.cases = []   # (pulse, edge, seq, output level after, second edge moves it)
         for pulse in cell.pulses:
             for edge, text, expect in pulse.cases:
                 self.cases.append((pulse, edge, steps(text, list(cell.inputs)), expect, edge == "fall"))
@@ -446,12 +440,16 @@ class PulseDeck(Deck):
 
     def text(self) -> str:
         cell, (first_pulse, _, first, _, _) = self.cell, self.cases[0]
+
+        # start from the first case's sources
         circuit = [f"v{pin.lower()} {pin.lower()} 0 {pwl(first, pin, self.settle)}" for pin in cell.inputs]
         circuit += self.copy("0", shared_inputs=True)
         out = f"{first_pulse.output.lower()}_0"
         circuit.append(f"c{out} {out} 0 {si(LIGHTEST)}")
         lo, hi, farther = INTERVALS["pulse"]
         hi90, lo10 = si(0.9 * self.corner.vdd), si(0.1 * self.corner.vdd)
+
+        # write each case's reference run and bisection
         made, blocks = [], []
         for c, (pulse, edge, seq, expect, second) in enumerate(self.cases):
             sources = []
@@ -484,8 +482,7 @@ class PulseDeck(Deck):
                     points="\n".join(made), cases="\n".join(blocks))
 
     def tables(self, values: dict) -> dict:
-        """{("pulse", pin, edge): [3]}: each the longest of its cases' answers (the output
-        moving either way), each answer the bisection's passing end (see bisection)."""
+        """{("pulse", pin, edge): [3]}, each the longest of its cases."""
         found = {}
         finished(values, self.cell.name)
         for c, (pulse, edge, _, expect, _) in enumerate(self.cases):
@@ -497,16 +494,14 @@ class PulseDeck(Deck):
 
 
 def longest(answers: list[float]) -> float:
-    """The longest of a constraint's cases: the one that holds for every case."""
+    """The longest of a constraint's cases, which holds for every case."""
     if not answers:
         raise DeckError("no case to choose from")
     return max(answers)
 
 
 class ToggleDeck(Deck):
-    """Pin capacitance (charge from the input's source over the swing) and the internal
-    energy of quiet toggles (from the supplies), at the 7 slews: the toggles run one after
-    another on one copy, which costs a fraction of copies whose edges fall apart in time."""
+    """Pin capacitance and internal energy of quiet toggles, in turn on one copy."""
 
     kind = "toggle"
 
@@ -525,6 +520,8 @@ class ToggleDeck(Deck):
         cell, measures = self.cell, []
         circuit = self.sources(self.seq, None) + self.copy("0", shared_inputs=True)
         circuit += [f"c{out.lower()}_0 {out.lower()}_0 0 {si(LIGHTEST)}" for out in cell.outputs]
+
+        # measure each toggle's input charge and supply energy
         for m, (i, t0, t1) in enumerate(self.windows):
             pin = next(iter(self.seq[i].levels))
             measures.append(f"  meas tran m{m}_qin_$&k integ i(v{pin.lower()}) from={si(t0)} to={si(t1)}")
@@ -535,8 +532,10 @@ class ToggleDeck(Deck):
                          tstep=TSTEP, tmax=TMAX, tstop=si(self.stop), measures="\n".join(measures))
 
     def tables(self, values: dict) -> dict:
-        """{"capacitance": {(pin, edge): [7]}, "energy": {(pin, when, edge): [7]}}; toggles that
-        share a pin (and a when) are averaged entry by entry."""
+        """{"capacitance": {(pin, edge): [7]}, "energy": {(pin, when, edge): [7]}}.
+
+        Toggles that share a pin and a when are averaged entry by entry.
+        """
         found, levels, m = {"capacitance": {}, "energy": {}}, dict(self.seq[0].levels), 0
         quiet = iter(q for q in self.cell.quiet for _ in (0, 1))
         for i, step in enumerate(self.seq):
@@ -558,12 +557,11 @@ class ToggleDeck(Deck):
 
 
 class LeakageDeck(Deck):
-    """Leakage per state, as signoff takes it: each state a copy with its own sources,
-    driven there by a transient whose every node voltage at the end (wrnodev) is the
-    .nodeset of a second deck, a DC operating point at gmin 1e-15 S with the inputs held at
-    their levels; every source's power there. A transient held 1 us read rdfxtp_1 1.4 to
-    1.5 times and hdrsw_1 asleep 10 times signoff's operating point (signoff run of this
-    issue): stacked inner nodes and a rail behind a bleeder settle over milliseconds."""
+    """Leakage per state by a transient, then an operating point from its node voltages.
+
+    A transient alone reads too high, because stacked inner nodes and a rail behind a
+    bleeder settle over milliseconds.
+    """
 
     kind = "leakage"
     HOLD = 20e-9   # each copy's last edge lies at least this long before the transient's end
@@ -599,7 +597,7 @@ class LeakageDeck(Deck):
                          tstep=TSTEP, tmax=TMAX, tstop=si(self.stop), outputs="\n".join(outputs))
 
     def followup(self, folder: Path) -> str:
-        """The operating-point deck, from the transient's node voltages (folder/nodes.ic)."""
+        """The operating-point deck, from folder/nodes.ic."""
         path = folder / "nodes.ic"
         if not path.is_file():
             raise DeckError(f"{self.cell.name}: the leakage transient wrote no {path}")
@@ -607,6 +605,8 @@ class LeakageDeck(Deck):
         if not found:
             raise DeckError(f"{path} holds no node voltage")
         nodeset = [f".nodeset v({node})={volts}" for node, volts in found]
+
+        # print each source's current and each output's voltage
         measures = []
         for tag, _, _ in self.states:
             for port in [*self.powered(), *self.cell.inputs]:
@@ -621,18 +621,21 @@ class LeakageDeck(Deck):
                     measures="\n".join(measures))
 
     def tables(self, values: dict, before: dict | None = None) -> dict:
-        """{"leakage": {when: W}} from the operating point's values; before: the transient's,
-        whose outputs the operating point must keep (a state lost there fails)."""
+        """{"leakage": {when: W}}, failing a state that the operating point lost."""
         found = {}
         for tag, when, seq in self.states:
             levels = {}
             for step in seq:
                 levels |= step.levels
+
+            # check that the state held
             for out in self.cell.outputs:
                 if before is not None:
                     was, now = value(before, f"{tag}_v{out.lower()}"), value(values, f"{tag}_v{out.lower()}")
                     if (was > self.mid) != (now > self.mid):
                         raise DeckError(f"{self.cell.name} leakage state {when}: {out} went from {was:.3g} V to {now:.3g} V in the operating point")
+
+            # add the supplies' power and the high inputs'
             watts = sum(-self.corner.vdd * value(values, f"{tag}_{port.lower()}") for port in self.powered())
             watts += sum(-self.corner.vdd * levels[pin] * value(values, f"{tag}_{pin.lower()}") for pin in self.cell.inputs)
             found[when] = watts

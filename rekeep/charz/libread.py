@@ -1,17 +1,4 @@
-"""A small Liberty reader (standard library only) for rekeep/charz/specify.py and the tests.
-
-    lib = read(path)                       # the library group
-    cell = lib.find("cell", "NAME")        # a child group by kind and name, or None
-    lib.attrs["time_unit"]                 # simple attributes, `key : value ;`, unquoted
-    lib.complex                            # complex attributes, `key (a, b, ...) ;`, in order
-    index_1, index_2, values = table(group, lib)
-
-The reader takes groups `kind (names) { ... }`, simple attributes, complex attributes (their
-values may be quoted strings over several lines joined by `\\`), `/* */` and `//` comments and
-line continuations. A file that is missing or empty, a brace that closes nothing or is never
-closed, a string or comment that is never closed, a statement it cannot read, or a simple
-attribute given twice in one group raises LibertyError naming the file and line.
-"""
+"""Liberty reader."""
 from __future__ import annotations
 
 import re
@@ -50,8 +37,7 @@ class Group:
         return next((vals for k, vals in self.complex if k == key), None)
 
 
-# A token: blanks and line continuations, a newline, a comment, a string, punctuation, a word
-# (a name, a number or an expression such as 0.5*VDD), or anything else (an error).
+# tokens, in order of precedence (a word is a name, a number or an expression such as 0.5*VDD)
 TOKEN = re.compile(r"""
     (?P<blank>(?:[ \t\r\f]|\\\r?\n)+)
   | (?P<newline>\n)
@@ -65,10 +51,10 @@ TOKEN = re.compile(r"""
 
 @dataclass
 class Token:
-    kind: str     # "string", "punct" or "word"
-    text: str     # a string's text without its quotes, its line continuations removed
-    line: int     # the line in the file
-    logical: int  # the line, counting lines joined by a backslash as one
+    kind: str     # string, punct or word
+    text: str     # a string without quotes or line continuations
+    line: int     # line in the file
+    logical: int  # line, counting lines joined by a backslash as one
 
 
 def tokens(text: str, path: str) -> list[Token]:
@@ -116,7 +102,7 @@ class Parser:
         return tok
 
     def args(self, key: Token) -> list[str]:
-        """The values between parentheses, separated by commas; '(' already taken."""
+        """The comma-separated values after '(' up to its ')'."""
         vals = []
         if self.is_punct(self.peek(), ")"):
             self.at += 1
@@ -150,13 +136,16 @@ class Parser:
                     self.fail("'}' closes no group", tok)
                 self.at += 1
                 return
-            if self.is_punct(tok, ";"):    # an empty statement
+            # skip an empty statement
+            if self.is_punct(tok, ";"):
                 self.at += 1
                 continue
             if tok.kind != "word":
                 self.fail(f"cannot read a statement starting with {tok.text!r}", tok)
             self.at += 1
             nxt = self.peek()
+
+            # read a simple attribute
             if self.is_punct(nxt, ":"):
                 self.at += 1
                 parts = []
@@ -173,6 +162,8 @@ class Parser:
                     self.fail(f"{tok.text} is given twice in group {group.kind} "
                               f"({', '.join(group.names)})", tok)
                 group.attrs[tok.text] = " ".join(parts)
+
+            # read a group or a complex attribute
             elif self.is_punct(nxt, "("):
                 self.at += 1
                 vals = self.args(tok)
@@ -227,8 +218,7 @@ def numbers(text: str, what: str) -> list[float]:
 
 
 def template(group: Group, library: Group | None) -> Group | None:
-    """The lu_table_template a table group names, or None for a scalar table or when no library
-    is given. A template that is not in the library is an error."""
+    """The template that a table group names, or None for a scalar table or no library."""
     if library is None or not group.names or group.name == "scalar":
         return None
     for kind in ("lu_table_template", "power_lut_template"):
@@ -240,11 +230,11 @@ def template(group: Group, library: Group | None) -> Group | None:
 
 
 def table(group: Group, library: Group | None = None) -> tuple[list[float], list[float], list[list[float]]]:
-    """(index_1, index_2, values) of a table group as floats. values[i][j] is the entry at
-    index_1[i], index_2[j]; a table with no index_2 has one column (values[i][0]); a scalar
-    table has no index and one entry (values[0][0]). An index the table does not give is
-    taken from its template when the library is given. A size that does not match the
-    indices, an index that does not rise, or a value that is not a number raises LibertyError."""
+    """(index_1, index_2, values) of a table group, values[i][j] at index_1[i] and index_2[j].
+
+    A table with no index_2 has one column and a scalar table one entry. An index that the
+    table does not give is taken from its template when the library is given.
+    """
     what = f"{group.where}: {group.kind}"
     tmpl = template(group, library)
     index = []

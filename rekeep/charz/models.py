@@ -1,6 +1,4 @@
-"""What each cell's Liberty states by design rather than by measurement: its function,
-supplies and power-gating role (architecture 1.3, 2.2; design review O5). The Liberty
-writer (rekeep/charz/liberty.py) adds the characteriser's tables to these."""
+"""Cell models stated by design."""
 import dataclasses
 
 
@@ -21,11 +19,9 @@ def _rails(power="VPWR"):
 WELLS = [("VPB", "nwell", 'physical_connection : "device_layer";'),
          ("VNB", "pwell", 'physical_connection : "device_layer";')]
 
-# The retention flop's two states: IQ, the flop (on VPWR), and IB, the balloon (on KAPWR).
-# A rising CLK takes D while SAVE and RESTORE are low; SAVE (CLK low) copies IQ into IB;
-# RESTORE (CLK low) drives IB into IQ. The rows the protocol forbids (CLK high or rising
-# with SAVE or RESTORE high, SAVE with RESTORE) give X; signoff's legal keeps the logic
-# check to the protocol (signoff/rekeep.toml). The rows do not overlap.
+# IQ is the flop on VPWR and IB the balloon on KAPWR. Rows the protocol forbids (CLK high or
+# rising with SAVE or RESTORE high, SAVE with RESTORE) give X, and signoff's legal keeps the
+# logic check to the protocol.
 RDFXTP_TABLE = [
     "R  L  L  L : -  - : L  N",
     "R  H  L  L : -  - : H  N",
@@ -39,6 +35,7 @@ RDFXTP_TABLE = [
     "-  -  H  H : -  - : X  X",
 ]
 
+# retention flop
 RDFXTP_1 = Model(
     name="sky130_rk_sc_hd__rdfxtp_1",
     attributes=['cell_footprint : "sky130_rk_sc_hd__rdfxtp";', 'retention_cell : "rdfxtp";'],
@@ -57,6 +54,7 @@ RDFXTP_1 = Model(
     related={"D": "CLK", "CLK": "CLK"},
 )
 
+# header switch
 HDRSW_1 = Model(
     name="sky130_rk_sc_hd__hdrsw_1",
     attributes=['cell_footprint : "sky130_rk_sc_hd__hdrsw";', 'switch_cell_type : coarse_grain;'],
@@ -72,6 +70,7 @@ HDRSW_1 = Model(
     },
 )
 
+# always-on well tap
 AOTAP_1 = Model(
     name="sky130_rk_sc_hd__aotap_1",
     attributes=['cell_footprint : "sky130_rk_sc_hd__aotap";', 'always_on : true;'],

@@ -1,35 +1,23 @@
-"""What the characteriser is told about a cell: its pins, supplies, and the input sequences
-that set up and make each measured edge (architecture 2.2).
-
-A sequence is a string of steps separated by ';'. The first step gives every input's level
-at t = 0; each later step changes some inputs at the start of its slot. A step written
-with a leading '*' is measured: its edges take the table's slew (the deck's parameter
-`sl`). A step written with a leading '~' is placed by a bisection: its edge lies `g`
-(a deck parameter) before the next measured step (a setup) or after the last one (a hold
-or a pulse's second edge), with slew `gs`; it takes no slot of its own. A measured step's
-slot, and the slot before it, are the cell's `settle` long; the other slots `QUICK_SLOT`.
-
-    "CLK=0 D=0; CLK=1; CLK=0 D=1; *CLK=1; CLK=0 D=0; *CLK=1"     CLK to Q, Q rise then fall
-    "CLK=0 D=0; CLK=1; CLK=0 D=1; *CLK=1; ~CLK=0"               a high pulse of CLK, g wide
-"""
+"""Cell recipes and input sequences."""
 from __future__ import annotations
 
 import dataclasses
 import re
 
-QUICK_SLEW = 50e-12   # 20-80 % time of every edge that only leads up to a measurement, s
-QUICK_SLOT = 2e-9     # slot of a step that is not measured, s
-START = 2e-9          # time of the first step's edges, s (a measured one's window opens MARGIN before)
-RAMP = 1 / 0.6        # full ramp over 20-80 % time: thresholds 20 and 80 % (the kit's)
-# ... written in decks as a division, so that ramps end where other edges computed alike end
+# edges and slots, s
+QUICK_SLEW = 50e-12   # 20-80 % time of an edge that is not measured
+QUICK_SLOT = 2e-9     # slot of a step that is not measured
+START = 2e-9          # first step's edges
+RAMP = 1 / 0.6        # full ramp over its 20-80 % time
+# Write the half ramp in decks as a division, so that ramps end exactly where other edges
+# computed alike end.
 HALF = "/1.2"
 
-# The kit's input slews for its 7 x 7 tables (sky130_fd_sc_hd, index_1), ns; the
-# constraint grid is the kit's 3 x 3 (vio_3_3_1).
+# the kit's grids (sky130_fd_sc_hd del_1_7_7 and vio_3_3_1), s and F
 SLEWS = (0.01e-9, 0.0230506e-9, 0.0531329e-9, 0.122474e-9, 0.282311e-9, 0.650743e-9, 1.5e-9)
 CONSTRAINT_SLEWS = (0.01e-9, 0.5e-9, 1.5e-9)
-LIGHTEST = 0.0005e-12    # first load of every 7-load grid (the kit's), F
-MAX_TRANSITION = 1.5e-9  # the output slew that sets max_capacitance (the kit's default_max_transition), s
+LIGHTEST = 0.0005e-12    # first load of every grid
+MAX_TRANSITION = 1.5e-9  # default_max_transition, which sets max_capacitance
 
 
 class RecipeError(ValueError):
@@ -47,8 +35,10 @@ class Step:
 
 
 def steps(text: str, inputs: list[str]) -> list[Step]:
-    """The steps of a sequence; every input must be set in the first."""
+    """The steps of a sequence, whose first step sets every input."""
     found, levels = [], {}
+
+    # read each step
     for at, part in enumerate(text.split(";")):
         part = part.strip()
         kind = {"*": "measured", "~": "placed"}.get(part[:1], "plain")
@@ -69,6 +59,8 @@ def steps(text: str, inputs: list[str]) -> list[Step]:
             raise RecipeError(f"step {at} of {text!r}: a placed step moves one pin")
         levels |= step
         found.append(Step(step, kind))
+
+    # check the placed step
     placed = [at for at, step in enumerate(found) if step.kind == "placed"]
     if len(placed) > 1:
         raise RecipeError(f"{text!r} places more than one step")
@@ -80,9 +72,10 @@ def steps(text: str, inputs: list[str]) -> list[Step]:
 
 
 def times(seq: list[Step], settle: float) -> list[float]:
-    """The time of each step's edges (their 50 % points, a placed step's at g = 0); the
-    first step's levels hold from 0."""
+    """The 50 % time of each step's edges, a placed step's at g = 0."""
     found, now = [0.0], START
+
+    # lay out the slots
     for at, step in enumerate(seq[1:], 1):
         if step.kind == "placed":
             found.append(None)
@@ -91,6 +84,8 @@ def times(seq: list[Step], settle: float) -> list[float]:
         following = next((other for other in seq[at + 1:] if other.kind != "placed"), None)
         long = step.measured or (following is not None and following.measured)
         now += settle if long else QUICK_SLOT
+
+    # put a placed step on its measured one
     for at, step in enumerate(seq):
         if step.kind == "placed":
             after = at + 1 < len(seq) and seq[at + 1].measured
@@ -114,11 +109,11 @@ def end(seq: list[Step], settle: float) -> float:
 
 def pwl(seq: list[Step], pin: str, settle: float, high: str = "vdd", slew: str = "sl",
         gap: str = "g", gslew: str = "gs") -> str:
-    """An ngspice pwl() for one input: straight ramps whose 50 % points are the steps'
-    times. A measured edge lasts {slew} * RAMP, a placed one {gslew} * RAMP at {gap} from
-    its measured step, the others QUICK_SLEW * RAMP. A pulse (a measured edge and a placed
-    one on the same pin, {gap} apart) may be shorter than its ramps: it is then the sum of
-    the two ramps, which falls short of the rail, as a driver that is cut short."""
+    """An ngspice pwl() of straight ramps for one input.
+
+    A pulse narrower than its two ramps falls short of the rail, as from a driver that is
+    cut short.
+    """
     at_times = times(seq, settle)
     level, points = seq[0].levels[pin], []
     points.append(("0", str(level)))
@@ -130,9 +125,10 @@ def pwl(seq: list[Step], pin: str, settle: float, high: str = "vdd", slew: str =
             continue
         new = step.levels[pin]
         pair = at + 1 < len(seq) and seq[at + 1].kind == "placed" and pin in seq[at + 1].levels
+        # write a pulse as one shape
         if step.measured and pair:
-            # a pulse: up at `when`, back at `when + gap`, both edges with slew {slew}
-            # min and max as sums, so that the same text serves a .param and a .control let
+            # Write min and max as sums, so that the same text serves a .param and a
+            # .control let.
             r, lo = f"({slew}/0.6)", f"{when:.6g}-{slew}{HALF}"
             least, most = (f"(({gap}+{r}{sign}abs({gap}-{r}))/2)" for sign in ("-", "+"))
             share = f"{least}/{r}"
@@ -141,6 +137,8 @@ def pwl(seq: list[Step], pin: str, settle: float, high: str = "vdd", slew: str =
                        (f"{lo}+{most}+1e-14", peak), (f"{when:.6g}+{gap}+{r}/2", str(level))]
             at += 2
             continue
+
+        # write one ramp
         if step.kind == "placed":
             sign = placed_sign(seq)
             centre = f"{when:.6g}{'-' if sign < 0 else '+'}{gap}"
@@ -157,25 +155,23 @@ def pwl(seq: list[Step], pin: str, settle: float, high: str = "vdd", slew: str =
 
 @dataclasses.dataclass
 class Arc:
-    """A delay arc: related pin to output pin. seq has one measured step per edge in
-    `edges` ('rise' or 'fall' of the output, in the order of the measured steps). An edge
-    named twice is made from two side states (other inputs at other levels); the tables
-    keep the slower (decks.worst)."""
+    """A delay arc, with one measured step for each output edge in `edges`."""
     related: str
     pin: str
     kind: str                 # combinational, rising_edge
     sense: str                # positive_unate, negative_unate, non_unate
     seq: str
     edges: tuple = ("rise", "fall")
-    probe: bool = False       # this arc's deck finds the output's max_capacitance and load grid
+    probe: bool = False       # finds the output's max_capacitance and loads
 
 
 @dataclasses.dataclass
 class Constraint:
-    """Setup and hold of `pin` to the rising edge of `related`, by bisection. `seq` sets
-    the other inputs and ends in the measured clock edge after a prelude; `pin`'s own
-    levels in it are not used: the deck drives `pin` in each of the four cases
-    (decks.CASES), changing it with the prelude's last step and at the placed edge."""
+    """Setup and hold of `pin` to the rising edge of `related`.
+
+    `pin`'s own levels in `seq` are not used, because the deck drives it in each case of
+    decks.CASES.
+    """
     pin: str
     related: str
     output: str
@@ -184,9 +180,7 @@ class Constraint:
 
 @dataclasses.dataclass
 class Pulse:
-    """Minimum pulse width of `pin`, high ('rise') and low ('fall'), by bisection. cases:
-    (edge, seq, the output's level after the pulse); the measured step is the pulse's first
-    edge. An edge with several cases (the output moving either way) takes the longest."""
+    """Minimum pulse width of `pin`, with cases of (edge, seq, the output's level after)."""
     pin: str
     output: str
     cases: list
@@ -194,13 +188,14 @@ class Pulse:
 
 @dataclasses.dataclass
 class Quiet:
-    """An input that toggles with the outputs standing still: its capacitance and internal
-    energy. seq is a fragment of one sequence that runs the cell's quiet toggles one after
-    another on one copy (the first fragment sets every input; each later one goes on from
-    where the last left off); it has two measured steps, the input's two edges."""
+    """An input toggle that moves no output, two measured edges.
+
+    seq is a fragment of one sequence that runs every quiet toggle of the cell in turn, so
+    only the first fragment sets every input.
+    """
     pin: str
     seq: str
-    when: str = ""            # Liberty's when for this energy, "" for none
+    when: str = ""            # Liberty when of the energy
 
 
 @dataclasses.dataclass
@@ -218,6 +213,7 @@ class Cell:
     clock: tuple = ()         # input pins that are clocks
 
     def check(self):
+        """The cell, once every sequence reads."""
         names = list(self.inputs)
         for arc in self.arcs:
             seq = steps(arc.seq, names)

@@ -1,5 +1,4 @@
-"""Run decks: each in its own folder under build/charz/, as one ngspice process with one
-thread, a pool of `nproc` of them at a time; read the `name = value` lines they print."""
+"""ngspice deck runner."""
 from __future__ import annotations
 
 import concurrent.futures
@@ -8,9 +7,10 @@ import math
 import os
 import re
 import subprocess
+import threading
 from pathlib import Path
 
-# `name = value`, as meas and echo print it; an integ meas adds its window (from= .. to= ..)
+# An integ meas adds its window (from= .. to= ..) after the value.
 LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)(?:\s+from=\s*\S+\s+to=\s*\S+)?\s*$")
 
 
@@ -19,8 +19,11 @@ class RunError(RuntimeError):
 
 
 def values(text: str, source: str = "the log") -> dict:
-    """{name: float} of every `name = value` line. A value that is not a finite number
-    fails: ngspice prints such lines only for figures, so a garbled one is never skipped."""
+    """{name: float} of every `name = value` line.
+
+    A value that is not a finite number fails rather than being skipped, because ngspice
+    prints such lines only for figures.
+    """
     found = {}
     for line in text.splitlines():
         match = LINE.match(line)
@@ -44,11 +47,13 @@ class Result:
 
 
 def run(deck_text: str, folder: Path) -> Result:
-    """ngspice -b in the folder; fails when ngspice exits non-zero or reports an error."""
+    """Run ngspice -b in the folder, failing on a non-zero exit or an error line."""
     folder.mkdir(parents=True, exist_ok=True)
     deck, log = folder / "deck.sp", folder / "deck.log"
     deck.write_text(deck_text)
     env = dict(os.environ, OMP_NUM_THREADS="1")
+
+    # run ngspice in batch
     with open(log, "w") as stream:
         try:
             proc = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=stream,
@@ -57,17 +62,43 @@ def run(deck_text: str, folder: Path) -> Result:
             raise RunError("ngspice is not installed") from None
         _, status, usage = os.wait4(proc.pid, 0)
     cpu = usage.ru_utime + usage.ru_stime
+
+    # check the log
     text = log.read_text(errors="replace")
     code = os.waitstatus_to_exitcode(status)
+    # A failed meas is left to the reader, which fails on its missing figure.
     errors = [line for line in text.splitlines() if re.match(r"\s*(Error|ERROR)\b", line)
-              and "measure" not in line]      # a failed meas is judged by its missing figure
+              and "measure" not in line]
     if code != 0 or errors or "Simulation interrupted" in text:
         raise RunError(f"ngspice failed in {folder} (exit {code}): {(errors or ['see deck.log'])[0].strip()}")
     return Result(folder, values(text, str(log)), cpu)
 
 
-def pool(jobs: list, cores: int | None = None) -> list[Result]:
-    """Run (deck_text, folder) pairs, `cores` at a time (default nproc); results in order."""
+class Progress:
+    """One line per finished deck, flushed at once."""
+
+    def __init__(self, total: int):
+        self.left = total
+        self.lock = threading.Lock()
+
+    def done(self, corner: str, cell: str, table: str, cpu_s: float) -> None:
+        with self.lock:
+            self.left -= 1
+            print(f"charz: {corner} {cell} {table} {cpu_s:.1f} CPU-s, {self.left} left", flush=True)
+
+
+def pool(jobs: list, cores: int | None = None, finished=None) -> list[Result]:
+    """Run (deck_text, folder) pairs, `cores` at a time (default nproc), results in order.
+
+    finished(n, result) is called as job n ends, in the worker's thread.
+    """
     cores = cores or os.cpu_count() or 1
+
+    def one(n, job):
+        result = run(*job)
+        if finished is not None:
+            finished(n, result)
+        return result
+
     with concurrent.futures.ThreadPoolExecutor(max_workers=cores) as workers:
-        return list(workers.map(lambda job: run(*job), jobs))
+        return list(workers.map(one, range(len(jobs)), jobs))

@@ -1,36 +1,4 @@
-"""A cell's Verilog model with a specify block whose every value is one entry of the cell's
-tables in a Liberty file (issue item 3).
-
-    python -m rekeep.charz.specify --lib LIB.lib --cell NAME SRC.v OUT.v
-
-OUT.v is a comment saying it is generated (by this module, from SRC.v and LIB.lib), a comment
-giving the library and the table point, then SRC.v with `specify ... endspecify` before its
-`endmodule`. A cell with no timing groups gets no specify block. Values are in ns
-(SRC.v must say `timescale 1ns / 1ps), printed to 1 ps; each line ends with a comment naming
-the tables its values come from, the arc and the point:
-
-    (A => X) = (rise, fall);                     combinational (no polarity: see SENSE)
-    (posedge CLK => (Q : D)) = (rise, fall);     rising_edge (falling_edge: negedge)
-    $setuphold(posedge CLK, D, setup, hold);     setup_rising with hold_rising (_falling: negedge)
-    $width(posedge CLK, high); $width(negedge CLK, low);   min_pulse_width
-
-Paths take cell_rise and cell_fall. The data source of an edge arc is the flop's: the pin its
-ff group's next_state names (written without polarity) when the group is clocked on that edge
-of the arc's pin; else the one pin with setup and hold to that edge (D if several); an edge arc
-with none (RESTORE -> Q of the retention flop) is written (posedge RESTORE => (Q : RESTORE)).
-Setup and hold are each the larger of rise_constraint and fall_constraint; $width takes
-rise_constraint for the high pulse and fall_constraint for the low.
-
-Every value is the entry at one point of its table (0-based positions), which the template's
-variables place: input_net_transition and related_pin_transition at the first coordinate of
-DELAY_POINT or CONSTRAINT_POINT, total_output_net_capacitance and constrained_pin_transition at
-the second. The points lie off the diagonal, so that a table read transposed gives another entry.
-
-A cell missing from the library, an arc without one of its tables, a table whose size does not
-match its index or that is too small for the point, a timing type or template variable this
-does not take, a conditional (when) or repeated arc, a setup without its hold, a pin that is no
-fitting port of the module, or a Liberty file that can't be read fails with a message.
-"""
+"""Verilog specify writer."""
 from __future__ import annotations
 
 import argparse
@@ -41,23 +9,20 @@ from pathlib import Path
 
 from .libread import Group, LibertyError, read, table, template
 
-# The point of every table, as positions (0-based) in its indices. On the 7 x 7 grid the
-# characteriser takes from the kit: input slew 0.0531 ns, and the 4th of 7 loads (the kit's
-# 0.0090 pF; the characteriser's loads run from 0.5 fF to the output's max_capacitance). On the
-# kit's 3 x 3 constraint grid (0.01, 0.5, 1.5 ns): clock (related pin) slew 0.01 ns, data
-# (constrained pin) slew 0.5 ns; at a 0.5 ns clock slew the kit's pulse width is the ramp itself
-# (0.5 / 0.6 = 0.833 ns). Both points lie off the diagonal.
+# Table points, 0-based. Both lie off the diagonal, so that a table read transposed gives
+# another entry. The constraint point takes a 0.01 ns clock slew, because at 0.5 ns the kit's
+# pulse width is the ramp itself.
 DELAY_POINT = (2, 3)        # (input slew, output load)
 CONSTRAINT_POINT = (0, 1)   # (related pin slew, constrained pin slew)
 
-# No polarity (+=>, -=>, +:): Yosys 0.69's read_verilog -lib, which reads these models in the
-# block's synthesis (block/synth.tcl), stops at one; a path without it is plain Verilog.
+# Write paths without polarity (+=>, -=>, +:), because Yosys 0.69's read_verilog -lib stops
+# at one in the block's synthesis.
 SENSE = {"positive_unate": "=>", "negative_unate": "=>", "non_unate": "=>"}
 EDGE = {"rising_edge": "posedge", "falling_edge": "negedge"}
 CHECK = {"setup_rising": ("setup", "posedge"), "hold_rising": ("hold", "posedge"),
          "setup_falling": ("setup", "negedge"), "hold_falling": ("hold", "negedge")}
 TAKEN = ["combinational", *EDGE, *CHECK, "min_pulse_width"]
-# template variable -> (point, its coordinate, the pin it belongs to: "related" or "pin", what)
+# template variable -> (point, coordinate, "related" or "pin", what)
 VARIABLE = {
     "input_net_transition": ("delay", 0, "related", "slew"),
     "total_output_net_capacitance": ("delay", 1, "pin", "load"),
@@ -82,8 +47,8 @@ class Units:
 @dataclass
 class Entry:
     value: float  # ns
-    source: str   # "rising_edge cell_rise"
-    at: str       # "CLK slew 0.05313 ns, Q load 0.009002 pF"
+    source: str   # rising_edge cell_rise
+    at: str       # CLK slew 0.05313 ns, Q load 0.009002 pF
 
 
 def ns(value: float) -> str:
@@ -149,7 +114,7 @@ def entry(lib: Group, u: Units, timing: Group, kind: str, arc: tuple[str, str, s
     return Entry(value * u.ns, f"{ttype} {kind}", ", ".join(text for _, text in sorted(at)))
 
 
-# --- Verilog ------------------------------------------------------------------------
+# Verilog source
 
 def strip_comments(text: str) -> str:
     return re.sub(r"//[^\n]*|/\*.*?\*/", lambda m: re.sub(r"[^\n]", " ", m[0]), text, flags=re.S)
@@ -187,7 +152,7 @@ def module(src: Path, cell: str) -> tuple[list[str], int, dict[str, str]]:
     return lines, ends[0], ports(code)
 
 
-# --- the specify block --------------------------------------------------------------
+# specify block
 
 def arcs(cell: Group) -> list[tuple[str, str, str, Group]]:
     """(timing_type, related pin, pin, timing group) of each timing group of the cell, in order."""
@@ -244,11 +209,14 @@ def specify_lines(lib: Group, u: Units, cell: Group, dirs: dict[str, str], src: 
             raise SpecifyError(f"{where}: cell {cell.name}: {role} {pin} is not an {' or '.join(want)} port of "
                                f"the module in {src} (it is {dirs.get(pin, 'no port')})")
 
+    # pair each setup with its hold
     checks: dict[tuple[str, str, str], dict[str, tuple]] = {}
     for ttype, related, pin, timing in found:
         if ttype in CHECK:
             which, edge = CHECK[ttype]
             checks.setdefault((pin, related, edge), {})[which] = (ttype, timing)
+
+    # write the paths and the pulse widths
     paths, setups, widths = [], [], []
     for ttype, related, pin, timing in found:
         arc = (ttype, related, pin)
@@ -281,6 +249,8 @@ def specify_lines(lib: Group, u: Units, cell: Group, dirs: dict[str, str], src: 
             for kind, edge in (("rise_constraint", "posedge"), ("fall_constraint", "negedge")):
                 e = entry(lib, u, timing, kind, arc)
                 widths.append(f"$width({edge} {pin}, {ns(e.value)});  // {e.source} on {pin} at {e.at}")
+
+    # write the setup and hold checks
     for (pin, related, edge), pair in checks.items():
         missing = [w for w in ("setup", "hold") if w not in pair]
         if missing:
@@ -310,6 +280,7 @@ def specify_lines(lib: Group, u: Units, cell: Group, dirs: dict[str, str], src: 
 
 def generate(lib_path: Path, cell_name: str, src: Path) -> str:
     """The text of OUT.v; its header names SRC and LIB by the paths given."""
+    # read the library and the module
     lib = read(lib_path)
     cell = lib.find("cell", cell_name)
     if cell is None:
@@ -317,6 +288,8 @@ def generate(lib_path: Path, cell_name: str, src: Path) -> str:
     u = units(lib)
     lines, end, dirs = module(src, cell_name)
     body = specify_lines(lib, u, cell, dirs, src)
+
+    # write the header, then the source with the block before endmodule
     corner = lib.attrs.get("default_operating_conditions")
     named = f"library {lib.name}" + (f" (operating conditions {corner})" if corner else "")
     head = [f"// Generated by rekeep.charz.specify from {src} and {lib_path}; edit those, not this file.\n"]
@@ -345,7 +318,7 @@ def main(argv=None) -> int:
         print(f"error: {exc}", file=sys.stderr)
         return 1
     args.out.parent.mkdir(parents=True, exist_ok=True)
-    args.out.write_text(text)    # only once the whole text is made: a failure writes nothing
+    args.out.write_text(text)
     return 0
 
 

@@ -1,5 +1,5 @@
-/* Hand-written test input for rekeep.charz.compare (tests/test_charz_compare.py): the kit's
-   dfxtp_1 as the report reads it, with made-up numbers on small grids. */
+/* Comparison test input
+   The kit's dfxtp_1 as the report reads it, with made-up numbers on small grids. */
 library (compare_kit) {
   delay_model : table_lookup;
   time_unit : "1ns";

@@ -1,5 +1,5 @@
-/* Hand-written test input for rekeep.charz.libread (tests/test_charz_libread.py): each
-   construct the reader takes, once. The numbers are made up. */
+/* Liberty reader test input
+   Each construct the reader takes appears once, with made-up numbers. */
 library (libread_small) {
   define (sim_opt, timing, string);
   technology ("cmos");

@@ -1,7 +1,6 @@
-/* Hand-written test input for rekeep.charz.specify (tests/test_charz_specify.py): made-up
-   tables, not characterised figures. Every table's entries differ, rise from fall, and
-   entry (i, j) from entry (j, i), so that a swapped rise and fall, a swapped index or a
-   transposed table gives another value. Delay point (2, 3), constraint point (0, 1), 0-based. */
+/* specify test library
+   The tables are made up. Every entry differs, rise from fall and (i, j) from (j, i), so
+   that a swapped rise and fall, a swapped index or a transposed table gives another value. */
 library ("specify_cells_tt_025C_1v80") {
   delay_model : "table_lookup";
   time_unit : "1ns";

@@ -1,4 +1,4 @@
-// specify_dff: test cell of tests/test_charz_specify.py, a D flip-flop whose Liberty has an ff group.
+// specify_dff test flop with an ff group
 `timescale 1ns / 1ps
 `default_nettype none
 module specify_dff (CLK, D, Q);

@@ -1,4 +1,4 @@
-// specify_gate: test cell of tests/test_charz_specify.py, X = (A & !B) ^ C (one arc of each sense).
+// specify_gate test gate, X = (A & !B) ^ C
 `timescale 1ns / 1ps
 `default_nettype none
 module specify_gate (A, B, C, X);

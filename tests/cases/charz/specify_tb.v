@@ -1,5 +1,5 @@
-// Test bench for tests/test_charz_specify.py: Icarus (-gspecify) simulates the generated models
-// of rdfxtp_1 and hdrsw_1 and prints each path delay it sees, in ns, as `name = value`.
+// specify testbench
+// Prints each path delay of the rdfxtp_1 and hdrsw_1 models as `name = value`, in ns.
 `timescale 1ns / 1ps
 `default_nettype none
 module specify_tb;

@@ -1,95 +1,185 @@
 # The characteriser and the library's Liberty
 
-`make lib` runs `python -m rekeep.charz lib` (`rekeep/charz/`, architecture 2.2, issue 8). It
-simulates the netlists that `signoff extract` writes (`make extract`, `build/extracted/`;
-no other extraction), with the kit's `libs.tech/combined/sky130.lib.spice`, the library
-that signoff simulates with, and writes `build/lib/sky130_rk_sc_hd__tt_025C_1v80.lib` and
-`..._ss_100C_1v60.lib`. `make views` copies them to `lib/`, and signoff's `rebuilt` check
-compares the two. The Verilog models take their specify delays from the tt file
-(`rekeep/charz/specify.py`).
+The characteriser takes a drawn cell as `signoff extract` wrote it
+(`build/extracted/NAME.spice`), drives it in ngspice with ideal input ramps and capacitive
+loads, and measures every table that the cell's Liberty needs: delay and slew of each arc,
+setup, hold and minimum pulse width by bisection, pin capacitance, internal energy and
+leakage per state. It simulates with the kit's `libs.tech/combined/sky130.lib.spice`, the
+library that signoff simulates with, at `tt_025C_1v80` (tt, 1.80 V, 25 C) and
+`ss_100C_1v60` (ss, 1.60 V, 100 C). It then adds what each cell states by design (its
+function, supplies and power-gating role) and writes one Liberty file for each corner. No
+other extraction is used.
 
-## What it runs
+The code is in `rekeep/charz/` (architecture section 2.2, issue 8). The Verilog models take
+their specify delays from the tt file.
 
-Each table is one ngspice deck, written from a template in `rekeep/charz/templates/`, run
-as one process with one thread (`set num_threads=1`) in its own folder under
-`build/charz/CORNER/CELL/`; `nproc` processes run at a time. Every figure is a `meas` or
-`echo` line `name = value`; a missing or unreadable line fails the run
-(`rekeep/charz/run.py`, `decks.value`).
+## Running it
 
-| deck | template | what |
+You build the Liberty with `make lib`, which needs the extracted netlists (`make extract`)
+and the LEF of each cell (for its area). `make views` copies the built files to `lib/`, and
+signoff's `rebuilt` check compares the two.
+
+| command | what it does |
+|---|---|
+| `make lib` | runs `python -m rekeep.charz lib` for both corners |
+| `python -m rekeep.charz lib [--corner C ...] [--cores N]` | characterises rdfxtp_1 and hdrsw_1 and writes the library, `nproc` processes unless you give `--cores` |
+| `python -m rekeep.charz kit CELL [--corner C ...]` | runs a kit cell's delay and constraint decks into `build/charz/kit/` |
+| `python -m rekeep.charz.specify --lib LIB --cell NAME SRC.v OUT.v` | writes a Verilog model with its specify block (`make verilog`) |
+| `python -m rekeep.charz.compare --run RUN --out FILE` | writes the comparison with the kit's dfxtp_1 (`make kit-compare`) |
+
+The options `--extracted`, `--lef`, `--out` and `--work` move its folders from the defaults
+below.
+
+| output | contents |
+|---|---|
+| `build/lib/sky130_rk_sc_hd__CORNER.lib` | the Liberty, under the committed file's name |
+| `build/charz/CORNER/CELL/DECK/` | each deck (`deck.sp`) and its log (`deck.log`) |
+| `build/charz/CORNER/CELL.json` | the cell's tables in SI units |
+| `build/charz/cpu.txt` | the CPU time of each deck and the total |
+
+The first stage runs every deck whose loads are known. An arc whose output is probed by
+another arc waits for the second stage, because it takes that probe's load grid. While it
+runs, the characteriser prints one line for each finished deck, with the corner, the cell,
+the table, the deck's CPU time and the count of decks still to run:
+
+    charz: tt_025C_1v80 sky130_rk_sc_hd__rdfxtp_1 delay_CLK_Q 31.2 CPU-s, 12 left
+
+A leakage deck is reported once its operating point has run, with the CPU time of both
+processes. The lines are the rows of `build/charz/cpu.txt`, 16 of them for both corners.
+
+## Decks
+
+Each table is one ngspice deck, written from a template in `rekeep/charz/templates/` and
+run as one process with one thread (`set num_threads=1`) in its own folder. Every figure
+is read from a `meas` or `echo` line `name = value`. A missing line, or a value that is not
+a finite number, fails the run.
+
+| deck | template | what it measures |
 |---|---|---|
-| delay | `delay.sp` | one arc: delay (50 % to 50 %), slew (20 to 80 %) and the output's internal energy, 7 input slews x 7 loads; one copy of the cell a load, each with its own supplies; the slews in the `.control` loop (`alterparam`, `reset`) |
+| delay | `delay.sp` | delay, slew and the output's internal energy of one arc, 7 input slews x 7 loads, one copy of the cell a load, each with its own supplies |
 | constraint | `constraint.sp` | setup and hold of D to CLK's rising edge, 3 x 3 (CLK slew x D slew), both edges of D, by bisection on one copy |
 | pulse | `pulse.sp` | minimum pulse width of CLK, high and low, 3 slews, by bisection on one copy |
-| toggle | `toggle.sp` | pin capacitance and internal energy of the inputs whose edges move no output, 7 slews |
-| leakage | `leakage.sp`, `leakage_op.sp` | leakage per state: a transient drives one copy a state; its node voltages at the end are the `.nodeset` of a DC operating point at gmin 1e-15 S |
+| toggle | `toggle.sp` | pin capacitance and internal energy of the inputs whose edges move no output, 7 slews, in turn on one copy |
+| leakage | `leakage.sp`, `leakage_op.sp` | leakage per state, from a transient that drives one copy a state and a DC operating point at gmin 1e-15 S that starts from its node voltages (`.nodeset`) |
 
-Definitions, each as the kit states its own where the kit states one:
+The delay and toggle decks walk their slews in the `.control` loop with `alterparam` and
+`reset`. The bisection decks set their sources with `alter` of the pwl, which needs no
+`reset` (0.25 s a step against 0.13 s for the transient, measured in issue 8). The
+leakage takes two decks because a transient alone reads too high. A transient held 1 us
+read rdfxtp_1 1.4 to 1.5 times and hdrsw_1 asleep 10 times signoff's operating point
+(signoff run of issue 8), since stacked inner nodes and a rail behind a bleeder settle
+over milliseconds.
 
-- Thresholds: 50 % delay, 20 / 80 % slew, no slew derating; straight input ramps
-  (20-80 % time / 0.6); ideal sources; the load a capacitor on the output.
-- Grids: the kit's 7 input slews (0.01 to 1.5 ns) and 3 constraint slews (0.01, 0.5,
-  1.5 ns); 7 loads from 0.5 fF to the output's max_capacitance, geometric, as the kit's.
-- max_capacitance: the load at which the output's slower edge reaches 1.5 ns (the kit's
-  default_max_transition) at the fastest input slew, on the straight line through two
-  probe loads (20 and 80 fF), found in the arc's own deck before its table.
-- Setup, hold, pulse width: the bisection's passing end, 10 steps over a 3 ns interval
-  (setup -1 to 2 ns, hold -2 to 1 ns, pulse 0 to 3 ns): a resolution of 2.9 ps. A run
-  passes when the output ends at its level and its last 50 % crossing lies no later than
-  1.1 times the delay of a run at the far end (the kit's violation_delay_degrade_pct of
-  10). An interval end that no step moved holds no answer, and the deck fails: the cell
-  never passed (the answer lies past the last step) or never failed. A run that stops
-  short of its end (ngspice's step too small) fails the deck. A pulse takes the longer of
-  its two cases (Q rising, Q falling).
-- Internal energy: from the supplies over a window that opens 1.3 ns before the edge and
-  closes 1.3 ns before the next, less half the load's C V^2 for each output edge (the
-  kit's split: rise_power carries half the load's energy, fall_power gives it back).
-  Leakage in the window (pA over ns) is not taken out: the current at its end is still
-  the edge's tail (nA).
-- Pin capacitance: the charge from the input's source over the swing, at input slew
-  0.053 ns; an input with no quiet toggle (hdrsw_1's SLEEP) takes it from its delay deck.
-- Leakage: `leakage_power` per state with `when` over the pins (rdfxtp_1: the 8 states of
-  CLK, D and Q with SAVE and RESTORE low; hdrsw_1: SLEEP and !SLEEP);
-  `cell_leakage_power` their mean.
+## Definitions
 
-ngspice options (`rekeep/charz/decks.py`): gear, reltol 3e-3, chgtol 1e-16; the delay,
-constraint and pulse decks add trtol 0.5. Measured in this issue on hdrsw_1 at tt, 0.65 ns
-slew, 3.3 fF: the default trtol (7) gave a rise slew of 132 ps against 75 ps at trtol 0.15
-(signoff's), and 0.5 gave 76 ps for 2.3 times the CPU. At trtol 7 the kit's dfxtp_1 also
-gave setup and hold entries 0.4 to 1.6 ns off their neighbours (tt, CLK slew 0.5 and
-1.5 ns), at 0.5 none, for 1.8 times the CPU. reltol 3e-3 against 1e-3 moved rdfxtp_1's CLK
-to Q by 0.3 ps. ngspice 45's KLU solver ran a flop's transient 18 times slower than its
-default one, so no deck uses it. Bisection and pulse decks set their sources with `alter`
-of the pwl, which needs no `reset` (0.25 s a step against 0.13 s for the transient).
+Each definition is the kit's own where the kit states one.
 
-## What each cell states (rekeep/charz/models.py)
+| term | definition |
+|---|---|
+| thresholds | delay at 50 %, slew from 20 to 80 % of the swing, no slew derating |
+| input | a straight ramp (20-80 % time / 0.6) from an ideal source, no driver waveform |
+| load | a capacitor on the output |
+| slew grid | the kit's 7 input slews, 0.01 to 1.5 ns |
+| constraint grid | the kit's 3 slews, 0.01, 0.5 and 1.5 ns |
+| load grid | 7 loads from 0.5 fF to the output's max_capacitance, geometric |
+| max_capacitance | the load at which the output's slower edge reaches 1.5 ns (the kit's default_max_transition) at the fastest input slew, on the straight line through two probe loads (20 and 80 fF), found in the arc's own deck before its table |
+| setup, hold, pulse width | the passing end of a bisection of 10 steps over a 3 ns interval, so a resolution of 2.9 ps |
+| pass | the output ends at its level, and its last 50 % crossing lies no later than 1.1 times the delay of a run at the far end (the kit's violation_delay_degrade_pct of 10) |
+| internal energy | energy from the supplies over a window from 1.3 ns before the edge to 1.3 ns before the next, less half the load's C V^2 for each output edge |
+| pin capacitance | the charge from the input's source over the swing, at input slew 0.053 ns |
+| leakage | `leakage_power` for each state with `when` over the pins, and `cell_leakage_power` their mean |
 
-- pg_pin: VPWR `primary_power`, VGND `primary_ground`, KAPWR `backup_power`, VIRTPWR
-  `internal_power`, VPB `nwell`, VNB `pwell`.
-- rdfxtp_1: a `statetable ("CLK D SAVE RESTORE", "IQ IB")` (IQ the flop, IB the balloon),
-  Q's `state_function` IQ, `retention_cell` and `retention_pin` on SAVE and RESTORE,
-  SAVE and RESTORE related to KAPWR. The rows the protocol forbids give X; signoff's
-  `legal` for the cell is `!(CLK & SAVE) & !(CLK & RESTORE) & !(SAVE & RESTORE)`.
-  RESTORE to Q is a `combinational` non_unate arc: as `rising_edge`, OpenSTA took RESTORE
-  for a register's clock and reported the 32 flops unclocked (`block/sta.tcl`, this issue).
-- hdrsw_1: `switch_cell_type : coarse_grain`; VIRTPWR `switch_function : "SLEEP"`,
-  `pg_function : "KAPWR"`; SLEEP `switch_pin`; SLEEPOUT's function SLEEP. VIRTPWR is left
-  open in every deck (and in signoff, `bias`): the switch charges its own rail only, and
-  asleep the bleeder holds it at VGND, so leakage asleep is the switch's off current. The
-  SLEEP to SLEEPOUT fall is the header's own detector on that small rail; on the domain's
-  rail it is the sleep bench's (step 5).
-- aotap_1: area and supply pins, `always_on`; no signal pin. Its `tap` bench stands in for
-  logic and arcs.
+The bisection intervals are -1 to 2 ns for setup, -2 to 1 ns for hold and 0 to 3 ns for a
+pulse. The plan of architecture section 2.2 has 12 steps, but 10 keep the CPU budget. An
+interval end that no step moved holds no answer (the cell never passed, or never
+failed), and the deck fails. A run that stops short of its end because ngspice's step
+became too small also fails the deck. A pulse width takes the longer of its two cases
+(Q rising and Q falling).
 
-OpenSTA 3.1.0 and Yosys read both files with no warning (signoff's liberty check;
-`tests/test_charz.py` reads the writer's output with `sta`).
+The internal energy follows the kit's split, in which rise_power carries half the load's
+energy and fall_power gives it back. Leakage in the window (pA over ns) is not taken out,
+because the current at the window's end is still the edge's tail (nA).
+
+An input with no quiet toggle (hdrsw_1's SLEEP) takes its pin capacitance from its delay
+deck. rdfxtp_1 leaks in 8 states (CLK, D and Q, with SAVE and RESTORE low), hdrsw_1 in two
+(SLEEP and !SLEEP).
+
+## Input sequences
+
+Each cell's recipe (`rekeep/charz/cells.py`) drives its inputs with sequences, strings of
+steps separated by `;`. The first step sets every input at t = 0, and each later step
+changes some inputs at the start of its slot.
+
+| step | meaning |
+|---|---|
+| `CLK=0 D=1` | the pins take these levels, with edges of 50 ps (20-80 %) |
+| `*CLK=1` | a measured step, whose edges take the table's slew (`sl`) |
+| `~CLK=0` | a placed step, `g` before the next measured step (a setup) or after the last one (a hold, or a pulse's second edge), with slew `gs`, taking no slot of its own |
+
+A measured step's slot, and the slot before it, last the cell's settle time (8 ns for
+rdfxtp_1, 10 ns otherwise). Other slots last 2 ns. For example, CLK to Q with Q rising
+and then falling is
+
+    CLK=0 D=0; CLK=1; CLK=0 D=1; *CLK=1; CLK=0 D=0; *CLK=1
+
+and a high pulse of CLK, `g` wide, is
+
+    CLK=0 D=0; CLK=1; CLK=0 D=1; *CLK=1; ~CLK=0
+
+An output edge that the arc makes twice, from different levels of the other inputs, keeps
+the slower of the two (signoff's arcs check holds a delay to the slowest side state its
+`when` allows). A pulse narrower than its two ramps falls short of the rail, as from a
+driver that is cut short.
+
+## ngspice settings
+
+Every deck uses gear integration, reltol 3e-3 and chgtol 1e-16 (`rekeep/charz/decks.py`).
+The delay, constraint and pulse decks add trtol 0.5, because at the default trtol the step
+grows past a fast output edge. The figures behind these settings were measured in issue 8:
+
+| setting | case | result |
+|---|---|---|
+| trtol 7 (default) | hdrsw_1, tt, 0.65 ns slew, 3.3 fF | rise slew 132 ps, against 75 ps at trtol 0.15 (signoff's) |
+| trtol 0.5 | the same | 76 ps, for 2.3 times the CPU |
+| trtol 7 | the kit's dfxtp_1, tt, CLK slew 0.5 and 1.5 ns | setup and hold entries 0.4 to 1.6 ns off their neighbours |
+| trtol 0.5 | the same | none off, for 1.8 times the CPU |
+| reltol 3e-3 against 1e-3 | rdfxtp_1, tt, CLK to Q | delay 0.3 ps apart |
+| KLU solver | a flop's transient | 18 times slower than the default solver, so no deck uses it |
+
+## What each cell states
+
+The models in `rekeep/charz/models.py` give what is stated by design.
+
+| item | Liberty |
+|---|---|
+| pg_pin | VPWR `primary_power`, VGND `primary_ground`, KAPWR `backup_power`, VIRTPWR `internal_power`, VPB `nwell`, VNB `pwell` |
+| rdfxtp_1 | `statetable ("CLK D SAVE RESTORE", "IQ IB")`, Q's `state_function` IQ, `retention_cell`, `retention_pin` on SAVE and RESTORE, which are related to KAPWR |
+| hdrsw_1 | `switch_cell_type : coarse_grain`, VIRTPWR `switch_function : "SLEEP"` and `pg_function : "KAPWR"`, SLEEP `switch_pin`, SLEEPOUT's function SLEEP |
+| aotap_1 | area and supply pins, `always_on`, no signal pin |
+
+In the retention flop, IQ is the flop (on VPWR) and IB the balloon (on KAPWR). A rising
+CLK takes D while SAVE and RESTORE are low. SAVE, with CLK low, copies IQ into IB, and
+RESTORE, with CLK low, drives IB into IQ. The rows the protocol forbids give X, and
+signoff's `legal` for the cell is `!(CLK & SAVE) & !(CLK & RESTORE) & !(SAVE & RESTORE)`.
+RESTORE to Q is a `combinational` non_unate arc, because as `rising_edge` OpenSTA took
+RESTORE for a register's clock and reported the 32 flops unclocked (`block/sta.tcl`,
+issue 8).
+
+VIRTPWR is left open in every deck (and in signoff's `bias`). The switch then charges its
+own rail only, and asleep the bleeder holds it at VGND, so the leakage asleep is the
+switch's off current. The SLEEP to SLEEPOUT fall is the header's own detector on that
+small rail. On the domain's rail it is the sleep bench's (step 5). aotap_1's `tap` bench
+stands in for logic and arcs.
+
+OpenSTA 3.1.0 and Yosys read both files with no warning (signoff's liberty check), and
+`tests/test_charz.py` reads the writer's output with `sta`.
 
 ## Figures
 
-From `make lib` on the working tree of this issue (2026-12-20, the `lib/` committed with
-this page; `build/charz/`); signoff's logic, liberty and arcs pass for rdfxtp_1 and
-hdrsw_1 at both corners on these files.
-Delays at input slew 0.053 ns and 0.5 fF; constraints at CLK slew 0.01 ns, D slew 0.01 ns.
+These figures are from `make lib` on the working tree of issue 8 (2026-12-20, the `lib/`
+committed with this page, `build/charz/`). On these files signoff's logic, liberty and arcs
+checks pass for rdfxtp_1 and hdrsw_1 at both corners. Delays are at input slew 0.053 ns and
+0.5 fF, and constraints at CLK slew 0.01 ns and D slew 0.01 ns.
 
 | figure | tt_025C_1v80 | ss_100C_1v60 |
 |---|---|---|
@@ -105,39 +195,124 @@ Delays at input slew 0.053 ns and 0.5 fF; constraints at CLK slew 0.01 ns, D sle
 | hdrsw_1 SLEEP capacitance | 2.11 fF | 2.06 fF |
 | hdrsw_1 leakage, awake / asleep | 16.3 / 28.6 pW | 34.1 / 39.7 pW |
 
-rdfxtp_1 beside the kit's dfxtp_1 on the same decks, and beside the kit's own Liberty:
-`doc/charz_compare.md` (`make kit-compare`, outside CI).
+You can find rdfxtp_1 beside the kit's dfxtp_1, on the same decks and beside the kit's own
+Liberty, in `doc/charz_compare.md`. That report is made by `make kit-compare`, outside CI,
+and its second line names the run that made it.
 
 ## CPU time
 
-16 decks for both corners, the same decks in every run: `make lib` in `.ci/run` on clean
-clones took 756, 815 and 1038 CPU-s (c7d4758, b693663, 401d0db; 8 cores), 985 on 2 cores
-(`taskset -c 0,1`), and 911 (250 s wall) in the working tree (`build/charz/cpu.txt`):
-against the issue's 12 CPU-minutes (720 s), over by 5 to 44 %, and listed in
-`signoff/pending` (`charz:budget`). The spread is the machine's: the CPU time of one deck
-moves with what runs beside it. Per corner in the working-tree run: rdfxtp_1 CLK to Q 82 s, RESTORE to Q 106 to 117 s,
-constraints 117 to 119 s, pulses 46 to 48 s, toggles 17 s, leakage (both decks) 26 to
-27 s; hdrsw_1 delay 32 to 33 s, leakage 20 to 21 s. Loading the models costs 7 to 10 s
-a process. With ngspice's default trtol the constraint and pulse decks took about half
-as much, with the uneven tables above.
+Every run characterises the same 16 decks for both corners.
 
-## Second methods (tests/test_charz.py, on the hand-written buffer tests/cases/charz/rkt_buf.spice)
+| run | CPU time |
+|---|---|
+| `make lib` in `.ci/run` on clean clones of c7d4758, b693663 and 401d0db, 8 cores | 756, 815 and 1038 CPU-s |
+| `make lib` in `.ci/run` on 2 cores (`taskset -c 0,1`) | 985 CPU-s |
+| `make lib` in the working tree of issue 8, beside other work (`build/charz/cpu.txt`) | 911 CPU-s, 250 s wall |
 
-- Leakage: each state's figure against one operating point written by hand in the test,
-  within 2 %; the two states differ by more than 5 %, so a swap would show.
-- Internal energy: the buffer's inner node carries 50 fF; its output's fall_power (plus
-  the half C V^2 the split takes out) lies between 1.0 and 1.25 times C V^2 = 162 fJ of
-  that node, and its rise_power under a quarter of it: a factor 2 or a swapped edge fails.
-- max_capacitance: a second simulation with that load as a plain capacitor gives the
-  slower edge's slew 1.5 ns within 3 %.
+Every run is over the issue's 12 CPU-minutes (720 s), by 5 to 44 %, and the budget is
+listed in `signoff/pending` (`charz:budget`). The spread is the machine's, because the CPU
+time of one deck moves with what runs beside it. Loading the models costs 7 to 10 s a
+process. With ngspice's default trtol the constraint and pulse decks took about half as
+much, with the uneven tables described above. Per corner, the working-tree run took:
+
+| deck | CPU time |
+|---|---|
+| rdfxtp_1 CLK to Q | 82 s |
+| rdfxtp_1 RESTORE to Q | 106 to 117 s |
+| rdfxtp_1 constraints | 117 to 119 s |
+| rdfxtp_1 pulses | 46 to 48 s |
+| rdfxtp_1 toggles | 17 s |
+| rdfxtp_1 leakage, both decks | 26 to 27 s |
+| hdrsw_1 delay | 32 to 33 s |
+| hdrsw_1 leakage | 20 to 21 s |
+
+## Verilog models
+
+`python -m rekeep.charz.specify` copies a cell's `cells/NAME/NAME.v` and adds a specify
+block before its `endmodule`, in which every value is one entry of the cell's tables in
+the tt Liberty. Its first line says that it is generated, and the second names the
+library and the table point. A cell with no timing groups (aotap_1) gets no block. Values
+are in ns, printed to 1 ps, so the source must say `` `timescale 1ns / 1ps``. Each line ends
+with a comment that names its tables, arc and point.
+
+| Liberty | specify |
+|---|---|
+| combinational | `(A => X) = (rise, fall);` |
+| rising_edge (falling_edge) | `(posedge CLK => (Q : D)) = (rise, fall);` (`negedge`) |
+| setup_rising with hold_rising | `$setuphold(posedge CLK, D, setup, hold);` |
+| min_pulse_width | `$width(posedge CLK, high); $width(negedge CLK, low);` |
+
+Paths take cell_rise and cell_fall. Setup and hold are each the larger of rise_constraint
+and fall_constraint, and `$width` takes rise_constraint for the high pulse and
+fall_constraint for the low. The paths carry no polarity (`+=>`, `-=>`), because Yosys
+0.69's `read_verilog -lib`, which reads these models in the block's synthesis, stops at
+one.
+
+The data source of an edge arc is the pin that the flop's ff group names as next_state
+when the group is clocked on that edge. Without an ff group it is the one pin with setup
+and hold to that edge (D if there are several). An edge arc with neither, such as RESTORE
+to Q, is written `(posedge RESTORE => (Q : RESTORE))`.
+
+| table point (0-based) | position | value on the kit's grids |
+|---|---|---|
+| delay, input slew | 2 | 0.0531 ns |
+| delay, output load | 3 | the 4th of 7 loads (the kit's 0.0090 pF) |
+| constraint, clock slew | 0 | 0.01 ns |
+| constraint, data slew | 1 | 0.5 ns |
+
+Both points lie off the diagonal, so that a table read transposed gives another entry. The
+constraint point takes the fastest clock slew, because at 0.5 ns the kit's pulse width is
+the ramp itself (0.5 / 0.6 = 0.833 ns).
+
+The generator fails with a message, and writes nothing, on a cell missing from the
+library, an arc without one of its tables, a table whose size does not match its index or
+that is too small for the point, a timing type or template variable it does not take, a
+conditional (`when`) or repeated arc, a setup without its hold, a pin that is not a
+fitting port of the module, or a Liberty file that cannot be read. Its Liberty reader
+(`rekeep/charz/libread.py`, standard library only) fails in the same way, naming the file
+and line, on a brace that closes nothing or is never closed, a string or comment that is
+never closed, a statement it cannot read, or a simple attribute given twice in one group.
+
+## The comparison with the kit
+
+`python -m rekeep.charz.compare` writes `doc/charz_compare.md`, one table for each corner.
+It reads rdfxtp_1 and dfxtp_1 from the characteriser's JSON (`build/charz/CORNER/` and
+`build/charz/kit/CORNER/`) and dfxtp_1 from the kit's own Liberty
+(`$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib`, or `--kit-lib`). You give the run with
+`--run`, its date and `git rev-parse --short HEAD`, and the report states it on its second
+line.
+
+| figure | point |
+|---|---|
+| CLK to Q delay, rise and fall | CLK slew 0.0531 ns, Q loads 0.0005, 0.0034 and 0.0236 pF |
+| setup and hold of D, rise and fall | CLK and D slews 0.01 ns, and 0.5 ns |
+| Q max_capacitance | |
+
+Each cell has its own loads, so every delay is read linearly between the two loads around
+it, as a Liberty reader does. The same holds for a slew that is not a point of the kit's
+table (the kit's ss grid is not its tt grid), and the report says so under its table. A
+point outside a table's range fails, because nothing is extrapolated. A missing file or
+key, a table of the wrong size or a value that is not a number also fails, and no report
+is written.
+
+## Second methods
+
+`tests/test_charz.py` checks three figures at one point each against a second method, on
+the hand-written buffer `tests/cases/charz/rkt_buf.spice`.
+
+| figure | second method | agreement |
+|---|---|---|
+| leakage | one hand-written operating point for each state | within 2 %, and the two states differ by more than 5 %, so a swap would show |
+| internal energy | C V^2 of the buffer's 50 fF inner node (162 fJ) | fall_power, plus the half C V^2 that the split takes out, between 1.0 and 1.25 times it, and rise_power under a quarter of it |
+| max_capacitance | a second simulation with that load as a plain capacitor | the slower edge's slew is 1.5 ns within 3 % |
 
 ## Not done here
 
-- Recovery and removal: no cell with a reset is drawn (rdfrtp_1, step 8).
-- SAVE and RESTORE against CLK: the protocol is signoff's `legal` and the Verilog
-  model's x, not a Liberty check; STA does not check it. RESTORE's and SAVE's minimum
-  pulse widths are not characterised.
-- rdfxtp_1's leakage states hold SAVE and RESTORE low; leakage with either high is not in
-  the file.
-- The slice's logic check: see `signoff/pending`.
-- The budget, above.
+- Recovery and removal are not characterised, because no cell with a reset is drawn yet
+  (rdfrtp_1, step 8).
+- SAVE and RESTORE against CLK are not a Liberty check. The protocol is signoff's `legal`
+  and the Verilog model's X, and STA does not check it. RESTORE's and SAVE's minimum pulse
+  widths are not characterised.
+- rdfxtp_1's leakage states hold SAVE and RESTORE low, so leakage with either high is not
+  in the file.
+- The slice's logic check is listed in `signoff/pending`.
