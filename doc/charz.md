@@ -42,7 +42,7 @@ another arc waits for the second stage, because it takes that probe's load grid.
 runs, the characteriser prints one line for each finished deck, with the corner, the cell,
 the table, the deck's CPU time and the count of decks still to run:
 
-    charz: tt_025C_1v80 sky130_rk_sc_hd__rdfxtp_1 delay_CLK_Q 31.2 CPU-s, 12 left
+    charz: CORNER CELL TABLE SECONDS CPU-s, COUNT left
 
 A leakage deck is reported once its operating point has run, with the CPU time of both
 processes. The lines are the rows of `build/charz/cpu.txt`, 16 of them for both corners.
