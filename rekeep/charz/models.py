@@ -16,6 +16,9 @@ def _rails(power="VPWR"):
     return [f'related_power_pin : "{power}";', 'related_ground_pin : "VGND";']
 
 
+# keep synthesis and the resizer from mapping onto, inserting or swapping a rekeep cell
+KEEP = 'dont_use : true;'
+
 WELLS = [("VPB", "nwell", 'physical_connection : "device_layer";'),
          ("VNB", "pwell", 'physical_connection : "device_layer";')]
 
@@ -38,7 +41,7 @@ RDFXTP_TABLE = [
 # retention flop
 RDFXTP_1 = Model(
     name="sky130_rk_sc_hd__rdfxtp_1",
-    attributes=['cell_footprint : "sky130_rk_sc_hd__rdfxtp";', 'retention_cell : "rdfxtp";'],
+    attributes=['cell_footprint : "sky130_rk_sc_hd__rdfxtp";', 'retention_cell : "rdfxtp";', KEEP],
     pg_pins=[("KAPWR", "backup_power"), ("VGND", "primary_ground", 'related_bias_pin : "VNB";'),
              ("VPWR", "primary_power", 'related_bias_pin : "VPB";'), *WELLS],
     storage=['statetable ("CLK D SAVE RESTORE", "IQ IB") {',
@@ -57,7 +60,7 @@ RDFXTP_1 = Model(
 # header switch
 HDRSW_1 = Model(
     name="sky130_rk_sc_hd__hdrsw_1",
-    attributes=['cell_footprint : "sky130_rk_sc_hd__hdrsw";', 'switch_cell_type : coarse_grain;'],
+    attributes=['cell_footprint : "sky130_rk_sc_hd__hdrsw";', 'switch_cell_type : coarse_grain;', KEEP],
     pg_pins=[("KAPWR", "backup_power", 'direction : "input";'),
              ("VIRTPWR", "internal_power", 'direction : "output";', 'switch_function : "SLEEP";',
               'pg_function : "KAPWR";'),
@@ -65,7 +68,9 @@ HDRSW_1 = Model(
              ("VPWR", "primary_power", 'related_bias_pin : "VPB";'), *WELLS],
     pins={
         "SLEEP": ['direction : "input";', 'switch_pin : true;', *_rails("KAPWR")],
-        "SLEEPOUT": ['direction : "output";', 'function : "SLEEP";', 'power_down_function : "(!KAPWR + VGND)";',
+        # OpenSTA takes a cell whose one output is its one input for a buffer, and OpenROAD's
+        # remove_buffers and repair_timing then delete the header. The conjunction says the same.
+        "SLEEPOUT": ['direction : "output";', 'function : "SLEEP & SLEEP";', 'power_down_function : "(!KAPWR + VGND)";',
                      *_rails("KAPWR")],
     },
 )
@@ -73,7 +78,7 @@ HDRSW_1 = Model(
 # always-on well tap
 AOTAP_1 = Model(
     name="sky130_rk_sc_hd__aotap_1",
-    attributes=['cell_footprint : "sky130_rk_sc_hd__aotap";', 'always_on : true;'],
+    attributes=['cell_footprint : "sky130_rk_sc_hd__aotap";', 'always_on : true;', KEEP],
     pg_pins=[("KAPWR", "backup_power"), ("VGND", "primary_ground"), ("VPWR", "primary_power")],
     pins={},
 )

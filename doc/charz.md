@@ -154,8 +154,9 @@ The models in `rekeep/charz/models.py` give what is stated by design.
 |---|---|
 | pg_pin | VPWR `primary_power`, VGND `primary_ground`, KAPWR `backup_power`, VIRTPWR `internal_power`, VPB `nwell`, VNB `pwell` |
 | rdfxtp_1 | `statetable ("CLK D SAVE RESTORE", "IQ IB")`, Q's `state_function` IQ, `retention_cell`, `retention_pin` on SAVE and RESTORE, which are related to KAPWR |
-| hdrsw_1 | `switch_cell_type : coarse_grain`, VIRTPWR `switch_function : "SLEEP"` and `pg_function : "KAPWR"`, SLEEP `switch_pin`, SLEEPOUT's function SLEEP |
+| hdrsw_1 | `switch_cell_type : coarse_grain`, VIRTPWR `switch_function : "SLEEP"` and `pg_function : "KAPWR"`, SLEEP `switch_pin`, SLEEPOUT's function written `SLEEP & SLEEP` |
 | aotap_1 | area and supply pins, `always_on`, no signal pin |
+| every cell | `dont_use : true` |
 
 In the retention flop, IQ is the flop (on VPWR) and IB the balloon (on KAPWR). A rising
 CLK takes D while SAVE and RESTORE are low. SAVE, with CLK low, copies IQ into IB, and
@@ -164,6 +165,17 @@ signoff's `legal` for the cell is `!(CLK & SAVE) & !(CLK & RESTORE) & !(SAVE & R
 RESTORE to Q is a `combinational` non_unate arc, because as `rising_edge` OpenSTA took
 RESTORE for a register's clock and reported the 32 flops unclocked (`block/sta.tcl`,
 issue 8).
+
+Every cell is `dont_use`, so that Yosys, ABC and OpenROAD's resizer never map logic onto a
+rekeep cell, insert one or swap one in. That mark does not stop OpenROAD's `remove_buffers`
+and the unbuffer move of `repair_timing`, which delete any instance that OpenSTA takes for a
+buffer (one input, one output whose function is that input) and honour no Liberty attribute
+but `is_level_shifter` against it. OpenROAD 26Q2 removed both headers of a test netlist with
+`dont_use`, `dont_touch`, `always_on` or `is_isolation_cell` on the cell. SLEEPOUT's function
+is therefore written `SLEEP & SLEEP`, which states the same logic and which OpenSTA does not
+take for a buffer. `tests/test_keep.py` runs both tools on the committed views and on a copy
+with these marks taken out, which must lose a header in OpenROAD and gain one in ABC's
+mapping.
 
 VIRTPWR is left open in every deck (and in signoff's `bias`). The switch then charges its
 own rail only, and asleep the bleeder holds it at VGND, so the leakage asleep is the
