@@ -220,10 +220,13 @@ Every run characterises the same 16 decks for both corners.
 | `make lib` in `.ci/run` on clean clones of c7d4758, b693663 and 401d0db, 8 cores | 756, 815 and 1038 CPU-s |
 | `make lib` in `.ci/run` on 2 cores (`taskset -c 0,1`) | 985 CPU-s |
 | `make lib` in the working tree of issue 8, beside other work (`build/charz/cpu.txt`) | 911 CPU-s, 250 s wall |
+| `make lib` in `.ci/run` on a clean clone of d2711d9, 8 cores (issue 13) | 417 CPU-s |
+| `make lib` in the working tree of issue 13, 8 cores, with the Liberty marks | 425 CPU-s |
 
-Every run is over the issue's 12 CPU-minutes (720 s), by 5 to 44 %, and the budget is
-listed in `signoff/pending` (`charz:budget`). The spread is the machine's, because the CPU
-time of one deck moves with what runs beside it. Loading the models costs 7 to 10 s a
+The runs of issue 8 are over the budget of 12 CPU-minutes (720 s), by 5 to 44 %, and the
+runs of issue 13, on the same decks, are 41 to 42 % under it. The budget stays listed in
+`signoff/pending` (`charz:budget`) until runs on more than one machine meet it. The spread is
+the machine's, because the CPU time of one deck moves with what runs beside it. Loading the models costs 7 to 10 s a
 process. With ngspice's default trtol the constraint and pulse decks took about half as
 much, with the uneven tables described above. Per corner, the working-tree run took:
 
