@@ -1,8 +1,8 @@
 Design review
 =============
 
-The plan (architecture) was reviewed four times before the work it describes was built.
-Each finding below has the case that failed, its severity, the fix taken into the plan and
+The plan (architecture) has had four design reviews, the first before any design work and
+the others on its later changes. Each finding below has the case that failed, its severity, the fix taken into the plan and
 the test or run that shows it stays fixed. Where the fix is not built yet, the last column
 names the issue that builds it, and the items it gates stand in ``signoff/pending``.
 
