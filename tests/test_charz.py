@@ -1,11 +1,12 @@
 """Characteriser tests."""
 import os
 import re
-import shutil
 import subprocess
 from pathlib import Path
 
 import pytest
+
+from conftest import require
 
 from rekeep.charz import __main__ as charz, decks, liberty, models, run
 from rekeep.charz.recipe import Arc, Cell, RecipeError, steps
@@ -24,8 +25,7 @@ BUF = Cell(name="rkt_buf", inputs={"A": "VPWR"}, outputs={"X": "VPWR"},
 
 
 def ngspice():
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not installed")
+    require("ngspice")
 
 
 # bisection ends
@@ -259,9 +259,7 @@ quit
 
 
 def test_the_liberty_writer_is_read_by_opensta_with_no_warning(delay, tmp_path):
-    sta = shutil.which("sta")
-    if sta is None:
-        pytest.fail("OpenSTA (sta) is not installed")
+    sta = require("sta", " (OpenSTA)")
     model = models.Model(name="rkt_buf", pg_pins=[("VGND", "primary_ground"), ("VPWR", "primary_power")],
                          pins={"A": ['direction : "input";'], "X": ['direction : "output";', 'function : "A";']})
     tables = {"arcs": [{"related": "A", "pin": "X", "kind": "combinational", "sense": "positive_unate",

@@ -1,11 +1,12 @@
 """Verilog specify tests."""
 import math
 import re
-import shutil
 import subprocess
 from pathlib import Path
 
 import pytest
+
+from conftest import require
 
 from rekeep.charz import libread, specify
 from rekeep.charz.libread import LibertyError
@@ -504,8 +505,7 @@ def test_cli_writes_the_model(tmp_path):
 
 def icarus() -> None:
     for tool in ("iverilog", "vvp"):
-        if shutil.which(tool) is None:
-            pytest.fail(f"{tool} (Icarus Verilog) is not installed")
+        require(tool, " (Icarus Verilog)")
 
 
 def write_models(tmp_path) -> dict[str, Path]:

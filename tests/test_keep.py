@@ -2,11 +2,12 @@
 import collections
 import os
 import re
-import shutil
 import subprocess
 from pathlib import Path
 
 import pytest
+
+from conftest import require
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "keep"
@@ -29,13 +30,6 @@ KIT_DONT_USE = ["*lpflow*", "*probe*"]
 KIT_BUFFERS = ["sky130_fd_sc_hd__*buf*", "sky130_fd_sc_hd__*dly*"]
 
 
-def tool(name):
-    path = shutil.which(name)
-    if path is None:
-        pytest.fail(f"{name} is not installed")
-    return path
-
-
 def unmarked(tmp_path):
     """The tt Liberty with its keep marks taken out."""
     text = RK_LIB.read_text()
@@ -55,7 +49,7 @@ def resize(tmp_path, rk_lib=RK_LIB):
                RK_LEFS=" ".join(str(p) for p in RK_LEFS), KIT_LIB=str(KIT_LIB),
                RK_LIB=str(rk_lib), NETLIST=str(CASES / "keep.v"))
     print(f"keep: openroad on {rk_lib}", flush=True)
-    run = subprocess.run([tool("openroad"), "-exit", "-no_init", "-threads", "1",
+    run = subprocess.run([require("openroad"), "-exit", "-no_init", "-threads", "1",
                           str(ROOT / "tests" / "keep_openroad.tcl")],
                          cwd=tmp_path, env=env, capture_output=True, text=True, timeout=300)
     log = run.stdout + run.stderr
@@ -123,7 +117,7 @@ def synthesise(tmp_path, rk_lib=RK_LIB, withhold_kit_buffers=False):
         f"write_verilog -noattr {netlist}",
     ])
     print(f"keep: yosys on {rk_lib}", flush=True)
-    run = subprocess.run([tool("yosys"), "-q", "-p", script], cwd=tmp_path,
+    run = subprocess.run([require("yosys"), "-q", "-p", script], cwd=tmp_path,
                          capture_output=True, text=True, timeout=300)
     if run.returncode != 0 or not netlist.exists():
         raise RuntimeError(f"yosys failed (rc {run.returncode}):\n{(run.stdout + run.stderr)[-2000:]}")

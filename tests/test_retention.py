@@ -1,10 +1,11 @@
 """Retention bench tests."""
 import re
-import shutil
 import tomllib
 from pathlib import Path
 
 import pytest
+
+from conftest import require
 
 from rekeep import retention as rt
 from rekeep.retention import BenchError
@@ -245,8 +246,7 @@ def test_not_run_by_signoff_exits_non_zero(monkeypatch, capsys):
 
 def test_failed_simulation_raises(tmp_path):
     """A deck that ngspice cannot run, here an unknown subcircuit, fails the bench."""
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not installed")
+    require("ngspice")
     deck = tmp_path / "broken.sp"
     deck.write_text("broken\nv1 a 0 1\nx1 a 0 no_such_cell\n.control\nop\nprint v(a)\n"
                     ".endc\n.end\n")
