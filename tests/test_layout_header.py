@@ -12,7 +12,7 @@ from conftest import drc_and_extract
 from test_layout_buffer import generator
 
 ROOT = Path(__file__).resolve().parents[1]
-CELLS = {"sky130_rk_sc_hd__hdrsw_1": (8, 34), "sky130_rk_sc_hd__hdrsw_4": (32, 50)}
+CELLS = {"sky130_rk_sc_hd__hdrsw_1": (8, 39), "sky130_rk_sc_hd__hdrsw_4": (32, 50)}
 PORTS = header.PORTS.split()
 
 
@@ -45,7 +45,7 @@ def test_refuses_a_switch_without_fingers():
 
 def test_takes_a_single_finger():
     mag = header.header("rk_header_case", 1)
-    assert mag.width == pytest.approx(34 * row.SITE)
+    assert mag.width == pytest.approx(39 * row.SITE)
 
 
 @pytest.mark.parametrize("name,size", CELLS.items())
@@ -58,7 +58,8 @@ def test_cell_width_in_sites(name, size):
 
 
 def test_a_wider_switch_takes_more_sites():
-    widths = [header.header("rk_header_case", n).width for n in (8, 16, 32)]
+    # Up to 20 fingers fit over the nfet row, which sets hdrsw_1's width.
+    widths = [header.header("rk_header_case", n).width for n in (8, 24, 32)]
     assert widths == sorted(widths) and widths[0] < widths[1] < widths[2]
 
 

@@ -16,7 +16,7 @@ module sky130_rk_sc_hd__hdrsw_1 (SLEEP, SLEEPOUT, KAPWR, VIRTPWR, VGND, VNB, VPB
   // The model takes the rail as good at once, so SLEEPOUT follows SLEEP with no wait.
   assign SLEEPOUT = SLEEP;
   specify
-    (SLEEP => SLEEPOUT) = (0.204, 2.510);  // combinational cell_rise, combinational cell_fall of SLEEP->SLEEPOUT at SLEEP slew 0.05313 ns, SLEEPOUT load 0.008408 pF
+    (SLEEP => SLEEPOUT) = (0.206, 2.518);  // combinational cell_rise, combinational cell_fall of SLEEP->SLEEPOUT at SLEEP slew 0.05313 ns, SLEEPOUT load 0.008379 pF
   endspecify
 endmodule
 `default_nettype wire

@@ -44,7 +44,7 @@ xsw30 VIRTPWR gate KAPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.15
 xsw31 VIRTPWR gate KAPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.15
 
 * rail bleeder, on while asleep
-xbleed VIRTPWR gate VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=2
+xbleed VIRTPWR gate VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=4
 
 * rail detector and railgood inverter
 xdetp det VIRTPWR KAPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15

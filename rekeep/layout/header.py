@@ -19,6 +19,9 @@ Y_VIR, Y_MID, Y_LOW = 1.74, 1.16, 0.50         # mcon centres
 VIR_BUS, MID_BUS, LOW_BUS = (1.62, 1.86), (1.045, 1.275), (0.385, 0.615)
 BIAS_BRIDGE = (0.73, 0.88)     # poly joining the bias gates, 0.075 um over their diffusion
 STRAP = (1.26, 1.41)           # switch gate strap, 0.075 um under the switch's diffusion
+# A stage asleep sinks this bleeder's saturation current from a rail that an earlier stage of
+# its chain is waking, so the length is what keeps a chain's first stage clear of its detector.
+BLEED_L = 4.0
 
 
 def header(name, fingers) -> Mag:
@@ -89,7 +92,7 @@ def draw(name, fingers, sites):
     # xdetn is long and wide to match xfb. Its gate contact sits up on the VIRTPWR bus, so
     # the det_ref region needs no room for it.
     n3b = nstack(mag, round(p3.gates[1][0] - 0.285, 3), "cgcg=gcgc", [0.65, 0.42, 0.42, 0.42],
-                 [0.39, 2.0, 2.0, 2.0])
+                 [0.39, 2.0, 2.0, BLEED_L])
     to_rail(mag, n3b, 3)
     li_v(mag, n3b, 0, n3b.li[0][0], p3.li[1][1])
 
