@@ -94,7 +94,7 @@ S from the second, R from the third and T from the fourth. "Run" means an item o
      - high
      - Row ``loaded``, the block's width per bit in the slice, sizing on a 100 ps window.
      - Row ``hdrsw1_ron`` bounds the x1 switch. Row ``loaded`` is measured on the slice
-       (90.32 % at tt and 92.20 % at ss, one hdrsw_1 for four bits) and stands in
+       (90.31 % at tt and 92.18 % at ss, one hdrsw_1 for four bits) and stands in
        ``signoff/pending`` until the block and slice take the width per bit. The sizing study
        (``doc/sizing.md``, ``make peak-current`` and ``make sizing`` outside CI) takes the
        peak current over a 100 ps window of a whole-block transient at ss, 2.05 mA, and gives
@@ -274,8 +274,9 @@ S from the second, R from the third and T from the fourth. "Run" means an item o
        greatest DC wake current (67.4 uA at ss); the benches load the rail with 84.7 uA at
        ss (a 1.25 margin). Rows ``hdrsw1_chain_ack_rail`` (two stages) and
        ``hdrsw1_block_chain_ack_rail`` (eight, also over 30 mismatch samples) pass at tt
-       and ss. The seven bleeders still asleep sink 196 uA at tt from the first stage's
-       rail, which the header sizing of issue 16 must take into account.
+       and ss. The seven bleeders still asleep stalled the first stage under mismatch at ss,
+       1.6 V, 25 C. With 4 um bleeders, row ``hdrsw1_first_stage_margin_mismatch`` gives a
+       margin of 1.89 % at the mean less three sigma of 64 samples (issue 23).
    * - T10
      - Restyling the comments inside a patch's hunk makes ``patch -p1`` reject it, so signoff
        cannot plant the fault.

@@ -5,7 +5,10 @@ flip-flops with a balloon latch on the always-on supply, header switches, always
 and clock buffers, an always-on well tap and an always-on decap. The cells sit in
 `sky130_fd_sc_hd` rows (site `unithd`, 2.72 um high) and abut the kit's own cells. The
 always-on supply KAPWR and the header's switched output VIRTPWR are met2 pins and never use
-the shared rails.
+the shared rails. The project's runs show the cells and the block's wake over 25 to 100 C
+and 1.6 to 1.8 V, with typical and slow transistors. At -40 C the block's header chain still
+wakes, but with less margin than its rows ask, and nothing else is run there (`doc/cells.md`,
+Waking the block's domain).
 
 A 32-bit register bank in a switched domain, `cfgbank`, is the block that proves the cells.
 Its state and clock must survive sleep. The project routes it, and its 4-bit slice, with its

@@ -92,7 +92,7 @@ falling, from the Liberty at a 0.1 ns input edge), and it is the smaller cell.
 | `chain[0]` | aobuf_2 | 1 SLEEP pin | 2.0 / 4.8 fF | 0.045 / 0.062 ns |
 
 The loads and edges come from OpenROAD's `report_net` and the pins' slews on the routed
-block's SPEF (see Results), with the committed `lib/`. With the aoclkbuf_2 at 262 fF and the
+block's SPEF of the run on the tree of commit 360c6bd, with that commit's `lib/`. With the aoclkbuf_2 at 262 fF and the
 aobuf_4 at 484 fF of `max_capacitance` at ss, every one of these nets is far inside its
 driver's limits.
 
@@ -224,11 +224,12 @@ signoff's slice faults `header_gate_inverted`, `balloon_on_vpwr` and `aoclkbuf_o
 
 ## Results
 
-Unless a table names another run, every figure below comes from `make block slice timing`
-with empty run folders, then `make kapwr` and `make wide`, on the tree of commit 360c6bd
-(2026-12-20, outside CI, with the committed `lib/`). The flow's figures are in
-`build/block/figures.txt` and `build/slice/figures.txt`. A second clean run of `make block
-slice` gave the same DEF and frozen netlist, byte for byte.
+Unless a table names another run, every figure below comes from `make all` in an empty
+`build/`, then `make kapwr` and `make wide`, on the working tree that was committed as
+e16811d (2026-12-20, outside CI, with that commit's `lib/`), whose hdrsw_1 is 39 sites wide.
+The flow's figures are in `build/block/figures.txt` and `build/slice/figures.txt`. On the
+tree of commit 360c6bd a second clean run of `make block slice` gave the same DEF and frozen
+netlist, byte for byte.
 
 ### Floorplan and area
 
@@ -238,24 +239,24 @@ slice` gave the same DEF and frozen netlist, byte for byte.
 | rows | 26 | 10 |
 | die | 64.86 x 81.60 um, 5292.6 um2 | 37.26 x 38.08 um, 1418.9 um2 |
 | core | 55.66 x 70.72 um, 3936.3 um2 | 28.06 x 27.20 um, 763.2 um2 |
-| utilisation (every cell but fill, over the core) | 54.9 % (2160.8 um2) | 41.0 % (312.8 um2) |
+| utilisation (every cell but fill, over the core) | 56.2 % (2210.9 um2) | 41.8 % (319.1 um2) |
 | rdfxtp_1 | 32 | 4 |
 | hdrsw_1, in one chain | 8 | 1 |
 | aoclkbuf_4 / aoclkbuf_2 | 1 / 4 | 1 / 1 |
 | aobuf_4 / aobuf_2 | 2 / 1 | 2 / 1 |
 | aotap_1 | 78 | 20 |
 | kit logic (sky130_fd_sc_hd) | 37 | 5 |
-| kit fill (fill_1 to fill_8) | 245 | 59 |
+| kit fill (fill_1 to fill_8) | 233 | 60 |
 | AO columns | 2, and a column of taps alone | 1, and a column of taps alone |
 | met2 straps, KAPWR / VPWR | 3 / 1 | 2 / 1 |
 | met4 straps, KAPWR / VGND | 2 / 2 | 1 / 1 |
 | met5 straps, KAPWR / VGND | 7 / 6 | 3 / 2 |
-| signal wire (met1 + met2 + met3 + met4) | 3277 um (912 + 1196 + 1155 + 14) | 373 um (160 + 113 + 100 + 0) |
+| signal wire (met1 + met2 + met3 + met4) | 3175 um (853 + 1082 + 1199 + 41) | 367 um (162 + 108 + 97 + 0) |
 
 The kit logic is the write port. The block has 32 mux2_1, a 2-to-4 lane decoder (nor3b_1,
 nand3b_1, nand3_1) and the repair's clkbuf_2, and the slice has 4 mux2_1 and a nor2b_1.
 Yosys reports 387.9 um2 of kit logic for the block, and the clkbuf_2 adds 5.0 um2. With
-rekeep's cells at their LEF sizes that gives the 2160.8 um2 above (32 x 40.04 + 8 x 42.54 +
+rekeep's cells at their LEF sizes that gives the 2210.9 um2 above (32 x 40.04 + 8 x 48.80 +
 78 x 1.25 + 2 x 7.51 + 6.26 + 4 x 5.00 + 7.51 + 392.9). The six rows added for the tree are
 why the utilisation fell from 68.8 % (commit 82511e2).
 
@@ -265,17 +266,18 @@ User plus system time of each step, from `build/*/cpu.txt` of this run:
 
 | step | block | slice |
 |---|---|---|
-| synthesis | 1.3 s | 1.2 s |
-| floorplan | 0.3 s | 0.3 s |
-| placement, repair and fill | 1.9 s | 1.3 s |
-| power grid | 0.2 s | 0.2 s |
-| routing | 18.6 s | 11.0 s |
+| synthesis | 1.9 s | 1.4 s |
+| floorplan | 0.4 s | 0.3 s |
+| placement, repair and fill | 1.8 s | 1.4 s |
+| power grid | 0.2 s | 0.1 s |
+| routing | 76.9 s | 11.5 s |
 | final | 0.2 s | 0.2 s |
-| GDS merge | 0.5 s | 0.4 s |
-| all | 22.9 s | 14.6 s |
+| GDS merge | 0.6 s | 0.5 s |
+| all | 82.1 s | 15.5 s |
 
-Through routing the two take 36.2 CPU-s, against the 10 CPU-minutes of architecture section
-10. The 64-bit probe took 54.6 CPU-s through routing, 50.8 of them in the router.
+Through routing the two take 96.0 CPU-s, against the 10 CPU-minutes of architecture section
+10. The block's router took 18.6 CPU-s on the tree of commit 360c6bd, with the 34-site
+hdrsw_1. The 64-bit probe took 33.6 CPU-s through routing, 29.7 of them in the router.
 
 ### Block check
 
@@ -298,8 +300,8 @@ when:
 | instances synthesised | 162 | 35 |
 | kit cells the repair added / resized / removed | 1 / 0 / 0 | 0 / 0 / 0 |
 | instances in the frozen netlist | 163 | 35 |
-| instances in the final DEF | 408 | 94 |
-| of them fill | 245 | 59 |
+| instances in the final DEF | 396 | 95 |
+| of them fill | 233 | 60 |
 | AO nets | 20 | 10 |
 | AO pins | 128 | 24 |
 | failures | 0 | 0 |
@@ -318,8 +320,7 @@ puts kit buffers on `clk`, `save`, `restore` and `sleep`, and the check fails.
 
 ### Sign-off
 
-From `signoff run signoff/rekeep.toml --only routed,drc,lvs,pex,lef,original` on this run's
-build:
+From `signoff run signoff/rekeep.toml` on this run's build:
 
 | item | result |
 |---|---|
@@ -328,7 +329,7 @@ build:
 | `routed` `uses/` | passes for aobuf_2, aobuf_4, aoclkbuf_2, aoclkbuf_4, aotap_1, hdrsw_1 and rdfxtp_1 as now drawn |
 | `rekeep_slice` drc | no violation |
 | `rekeep_slice` lvs | 282 devices and 17 ports match, ports in the configuration's order |
-| `rekeep_slice` pex | 261.1 fF of wiring |
+| `rekeep_slice` pex | 260.8 fF of wiring |
 | `rekeep_slice` lef | 17 pins, 37.26 x 38.08 um, no metal outside a PIN or OBS |
 | `rekeep_slice` original | passes |
 
@@ -354,7 +355,7 @@ so both timing corners read the same SPEF.
 
 At each corner the kit's `sky130_fd_sc_hd__CORNER.lib` and rekeep's committed
 `lib/sky130_rk_sc_hd__CORNER.lib` are read (set `RK_LIB` to read another folder). The
-corners are tt_025C_1v80 (tt, 1.80 V, 25 C) and ss_100C_1v60 (ss, 1.60 V, 100 C). The 245
+corners are tt_025C_1v80 (tt, 1.80 V, 25 C) and ss_100C_1v60 (ss, 1.60 V, 100 C). The 233
 fill cells have neither Liberty nor a signal pin and are left out. Every other instance is
 timed.
 
@@ -388,22 +389,21 @@ rising edge, and includes the SDC's clkbuf_2 driving the pin's net. The skew is 
 that delay over all 32 flops. OpenSTA's `report_clock_skew` gives 0 here, because each flop's
 only register-to-register path is its own hold loop.
 
-The table is from `make all` on the tree of commit 718043d, with the AO buffers on
-pfet_01v8_hvt.
+The table is from this run.
 
 | figure (`timing_CORNER.txt`) | tt_025C_1v80 | ss_100C_1v60 |
 |---|---|---|
-| worst setup slack (`setup_wns_ns`) | 2.809 ns | 2.213 ns |
-| worst hold slack (`hold_wns_ns`) | 0.735 ns | 1.337 ns |
+| worst setup slack (`setup_wns_ns`) | 2.814 ns | 2.219 ns |
+| worst hold slack (`hold_wns_ns`) | 0.734 ns | 1.334 ns |
 | endpoints timed, setup / hold | 64 / 64 | 64 / 64 |
-| insertion delay, min / max | 0.379 / 0.384 ns | 0.599 / 0.606 ns |
-| clock skew | 0.005 ns | 0.007 ns |
-| worst edge at a flop's CLK | 0.105 ns | 0.142 ns |
-| minimum pulse width slack on CLK | 4.604 ns | 4.331 ns |
+| insertion delay, min / max | 0.375 / 0.379 ns | 0.592 / 0.597 ns |
+| clock skew | 0.004 ns | 0.005 ns |
+| worst edge at a flop's CLK | 0.108 ns | 0.145 ns |
+| minimum pulse width slack on CLK | 4.607 ns | 4.335 ns |
 | max slew / max capacitance violations | 0 / 0 | 0 / 0 |
-| worst max slew, the nor3b_1's output | 0.606 of 1.497 ns | 0.997 of 1.469 ns |
-| worst max capacitance, the same pin | 19 of 49 fF | 18 of 27 fF |
-| `sleep` to `sleep_ack`, rise / fall | 1.635 / 20.118 ns | 2.549 / 37.224 ns |
+| worst max slew, the nor3b_1's output | 0.615 of 1.497 ns | 1.013 of 1.469 ns |
+| worst max capacitance, the same pin | 19 of 49 fF | 19 of 27 fF |
+| `sleep` to `sleep_ack`, rise / fall | 1.709 / 20.191 ns | 2.658 / 37.354 ns |
 
 The worst setup path at both corners runs from the `restore` port through `restore_buf` and
 a flop's RESTORE to Q to its `cfg` output, with 3 ns of input delay and 3 ns of output delay.
@@ -441,17 +441,18 @@ with a 0.06 ns edge at the `clk` pin.
 
 | figure | tt_025C_1v80 | ss_100C_1v60 |
 |---|---|---|
-| slice, transient (`tree_energy_fj`) | 124.1 fJ | 98.3 fJ |
-| slice, Liberty and extracted wire (`tree_energy_liberty_fj`) | 131.9 fJ | 104.1 fJ |
+| slice, transient (`tree_energy_fj`) | 123.6 fJ | 97.9 fJ |
+| slice, Liberty and extracted wire (`tree_energy_liberty_fj`) | 131.3 fJ | 103.6 fJ |
 | ratio of the two (row `clock_energy_methods_agree`) | 0.941 | 0.944 |
-| block, Liberty and SPEF (`block_tree_energy_liberty_fj`) | 462.3 fJ | 361.7 fJ |
-| block, the same times the slice's ratio | 435 fJ | 342 fJ |
+| block, Liberty and SPEF (`block_tree_energy_liberty_fj`) | 463.4 fJ | 362.5 fJ |
+| block, the same times the slice's ratio | 436 fJ | 342 fJ |
 | block at 100 MHz, from the line above | 44 uW | 34 uW |
-| slice, switched energy of the four flops' clocking, from the rail's source | 173.7 fJ | 137.9 fJ |
+| slice, switched energy of the four flops' clocking, from the rail's source | 173.6 fJ | 137.8 fJ |
 
-The slice figures are from `signoff sim signoff/rekeep.toml clock_energy` and the block's from
-`make clock-energy`, both on the tree of commit 718043d. Of the block's 462.3 fJ at tt, the
-root takes 130.8 fJ (40.9 fJ internal, 89.9 fJ for 27.7 fF) and each leaf 80 to 85 fJ.
+The slice figures are from the bench `clock_energy` in `signoff run signoff/rekeep.toml` and
+the block's from `make clock-energy` in `make all`, both on this run's tree. Of the block's
+463.4 fJ at tt, the root takes 123.6 fJ (40.8 fJ internal, 82.8 fJ for 25.6 fF) and each
+leaf 83 to 86 fJ.
 Scaling the slice's transient by the bits alone (32 / 4, 993 fJ at tt) would count a root and a leaf for every four bits, where the block
 has one root and a leaf for every eight, so the block's figure is taken from its own tree.
 The bench's ngspice run takes about 18 CPU-s a corner.
@@ -467,9 +468,9 @@ review T4).
 | figure | tt_025C_1v80 | ss_100C_1v60 |
 |---|---|---|
 | max slew / max capacitance violations | 0 / 0 | 0 / 0 |
-| worst max slew | a flop's RESTORE, 0.618 of 1.500 ns | the decoder's nand4b_1, 1.106 of 1.498 ns |
-| worst setup / hold slack | 2.585 / 0.729 ns | 1.933 / 1.329 ns |
-| insertion delay, min / max; skew | 0.371 / 0.374 ns; 0.003 ns | 0.563 / 0.567 ns; 0.004 ns |
+| worst max slew | a flop's RESTORE, 0.818 of 1.500 ns | the same pin, 1.107 of 1.500 ns |
+| worst setup / hold slack | 2.420 / 0.733 ns | 1.627 / 1.334 ns |
+| insertion delay, min / max; skew | 0.469 / 0.473 ns; 0.004 ns | 0.745 / 0.751 ns; 0.006 ns |
 
 Its block check passes with 32 AO nets. The repair added 5 kit buffers and resized 4 kit
 cells (`build/wide/check.txt`).
@@ -558,11 +559,11 @@ block without its AO tree (commit cf9bf71).
 
 | figure | flow | second method | agreement |
 |---|---|---|---|
-| utilisation | 54.9 % from the DEF and the LEF sizes | OpenROAD `report_design_area` ("2161 um^2 55% utilization") | agrees to the rounding |
-| signal wire | 3276.9 um from the DEF's routed segments (`rekeep/block/figures.py`) | OpenROAD `report_wire_length -detailed_route`, 911.1 + 1195.7 + 1147.7 + 14.3 = 3268.8 um | met3 differs by 7 um, the segments that end on a block pin |
-| worst setup slack | 2.902 ns (tt), 2.396 ns (ss) | OpenSTA 3.1.0 alone (`sta`) on `6_final.v` with the same SPEF, SDC and Liberty | same |
-| worst hold slack | 0.730 ns (tt), 1.330 ns (ss) | the same OpenSTA run | same |
-| insertion delay and skew | 0.312 to 0.317 ns (tt), 0.481 to 0.486 ns (ss) | `report_clock_latency` in the same OpenSTA run | same |
+| utilisation | 56.2 % from the DEF and the LEF sizes | OpenROAD `report_design_area` ("2211 um^2 56% utilization") | agrees to the rounding |
+| signal wire | 3175.1 um from the DEF's routed segments (`rekeep/block/figures.py`) | OpenROAD `report_wire_length -detailed_route`, 852.3 + 1082.2 + 1191.7 + 41.5 = 3167.7 um | met3 differs by 7 um, the segments that end on a block pin |
+| worst setup slack | 2.814 ns (tt), 2.219 ns (ss) | OpenSTA 3.1.0 alone (`sta`) on `6_final.v` with the same SPEF, SDC and Liberty | same |
+| worst hold slack | 0.734 ns (tt), 1.334 ns (ss) | the same OpenSTA run | same |
+| insertion delay and skew | 0.375 to 0.379 ns (tt), 0.592 to 0.597 ns (ss) | `report_clock_latency` in the same OpenSTA run | same |
 
 The area and wire figures were both read on this run's `build/block/6_final.odb`. The
 OpenSTA run black-boxes the fill cells.

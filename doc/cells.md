@@ -106,36 +106,35 @@ and nfet sources on VGND.
 | SLEEP | input | li1 (free met1 above) | high: switch off, bleeder on |
 | SLEEPOUT | output | li1 label, met1 in LEF | chain output |
 | KAPWR | inout, power | met2, first track | always-on supply, switch source |
-| VIRTPWR | inout, power | met2, last track (x = 15.28 to 15.54 um) | switched output, switch drain |
+| VIRTPWR | inout, power | met2, last track (x = 17.58 to 17.84 um) | switched output, switch drain |
 | VGND | inout, ground | met1 rail | ground |
 | VPWR | inout, power | met1 rail | passes through, touches no device |
 | VPB, VNB | inout | n-well, p-well | bodies |
 
 The Verilog model takes the rail as good at once, so its SLEEPOUT follows SLEEP.
 
-The figures of this section are from `signoff sim signoff/rekeep.toml hdrsw1_detector
-hdrsw1_bleeder hdrsw1_wake hdrsw1_chain` and `signoff run signoff/rekeep.toml --only
-drc,lvs,abutment,lef,original,pex,logic,liberty,arcs,rebuilt`, both on 2026-12-20 at commit
-8e8f1df. Mismatch figures are 30 samples with signoff's fixed seeds at tt, and the detector's
-come from `signoff sim signoff/rekeep.toml hdrsw1_detector --samples 30 --corner
-tt_025C_1v80` at the same commit.
+The figures of this section are from `signoff run signoff/rekeep.toml` on the working tree
+that was committed as e16811d (2026-12-20). Mismatch figures are 30 samples with signoff's fixed
+seeds at tt, but for the 64 samples of the first stage's margin at ss, 1.6 V, 25 C. The
+detector's come from `signoff sim signoff/rekeep.toml hdrsw1_detector --samples 30 --corner
+tt_025C_1v80` on the same tree.
 
 | figure | tt | ss |
 |---|---|---|
-| size | 34 sites, 15.64 x 2.72 um, 42.54 um2 | |
-| wiring capacitance | 21.66 fF | |
+| size | 39 sites, 17.94 x 2.72 um, 48.80 um2 | |
+| wiring capacitance | 24.09 fF | |
 | switch | 8 fingers of pfet_01v8_hvt, W 1.0 um, L 0.15 um: 8 um | |
 | on-resistance, \|VDS\| = 50 mV (`ron_ohm`) | 537 ohm | 732 ohm |
 | rail at which SLEEPOUT falls, slow rising rail (`vrail_good_pct`) | 88.9 % | 88.5 % |
-| the same over 30 mismatch samples | 87.0 to 90.2 % (sigma 0.91 %) | |
+| the same over 30 mismatch samples | 87.1 to 90.4 % (sigma 0.88 %) | |
 | rail at which SLEEPOUT rises again, slow falling rail (`vrail_bad_pct`) | 46.3 % | 45.1 % |
-| SLEEP to SLEEPOUT, rising, 10 fF (`t_sleepout_rise_ps`) | 208 ps | 312 ps |
-| SLEEP to SLEEPOUT, falling, rail up (`t_sleepout_fall_ps`) | 375 ps | 576 ps |
-| rail 39 us after SLEEP, 1 pF and 50 nA into it (`vrail_asleep_pct`) | 0.054 % | 0.110 % |
-| time for the rail to fall below 10 % (`t_rail_below_10pct_us`) | 0.077 us | 0.141 us |
-| bleeder sink with the rail at 10 % (`i_bleed_10pct_a`) | 8.37 uA | 4.13 uA |
-| bleeder sink with the rail at VDD (`i_bleed_full_a`) | 28.0 uA | 13.4 uA |
-| current into VGND awake, rail at VDD - 50 mV (`i_bleed_awake_a`) | 27 pA | 41 pA |
+| SLEEP to SLEEPOUT, rising, 10 fF (`t_sleepout_rise_ps`) | 210 ps | 315 ps |
+| SLEEP to SLEEPOUT, falling, rail up (`t_sleepout_fall_ps`) | 378 ps | 582 ps |
+| rail 39 us after SLEEP, 1 pF and 50 nA into it (`vrail_asleep_pct`) | 0.109 % | 0.214 % |
+| time for the rail to fall below 10 % (`t_rail_below_10pct_us`) | 0.151 us | 0.264 us |
+| bleeder sink with the rail at 10 % (`i_bleed_10pct_a`) | 4.18 uA | 2.14 uA |
+| bleeder sink with the rail at VDD (`i_bleed_full_a`) | 14.0 uA | 7.19 uA |
+| current into VGND awake, rail at VDD - 50 mV (`i_bleed_awake_a`) | 27 pA | 40 pA |
 | the cell's own leakage into a collapsed rail (`i_rail_leak_a`) | 26 pA | 21 pA |
 
 ### Circuit and sizes
@@ -150,7 +149,7 @@ rail. Sizes are W / L in um.
 | switch `xsw0` to `xsw7` | 8 x 1.0 / 0.15, pfet_01v8_hvt | trickle stage, see below |
 | first driver inverter (`xinv1p`, `xinv1n`) | p 0.65, n 0.65 | drives the second inverter, the two long bias gates and the NAND |
 | second driver inverter (`xinv2p`, `xinv2n`) | p 1.0, n 0.65 | drives 8 um of switch gate and the bleeder gate |
-| bleeder `xbleed` | 0.42 / 2 | weak, gated with the switch, on while asleep |
+| bleeder `xbleed` | 0.42 / 4 | weak, gated with the switch, on while asleep, see below |
 | detector keeper `xkeep` | 0.42 / 2, pfet_01v8_hvt | weak, so the detector can overcome it |
 | detector bias `xbiasa`, `xbiasb` | 2 x 0.42 / 2 | weak current that sets the overdrive, enabled by sleep_b |
 | detector input `xdetp` | 0.42 / 0.15, pfet_01v8_hvt | gate on VIRTPWR, resets det while the rail is low |
@@ -189,16 +188,20 @@ threshold spread over 80.7 to 99.3 % of supply in 30 mismatch samples at tt (sig
 cell of commit 08d9734. A detector above the rail that its stage can reach under load never
 releases SLEEPOUT, and the chain stops there. One of 30 samples did so in the bench
 `hdrsw1_wake` on that cell. `xdetn` now has 4.0 times and `xfb` 5.3 times that gate area, and
-the spread is 87.0 to 90.2 % (sigma 0.91 %). The ratio of their W / L keeps the nominal
+the spread is 87.1 to 90.4 % (sigma 0.88 %). The ratio of their W / L keeps the nominal
 threshold near 89 % at both corners.
 
-Bleeder. The bleeder is sized to hold the rail under 10 % of VDD against 50 nA into the
-rail. That 50 nA is an assumption that stands for the switched domain's junction and off
-currents. On the slice asleep the whole KAPWR current is 0.37 nA at tt and 0.48 nA at ss
-(`doc/sleep.md`), which bounds the current into the rail from above. While awake the
-bleeder alone passes about 2.5 pA at ss (bench `benches/hdrsw_1_bleeder.sp`, `combined`).
-The figure `i_bleed_awake_a` above also holds the driver's leakage, so it bounds the
-bleeder's current from above.
+Bleeder. The bleeder must hold the rail under 10 % of VDD against 50 nA into the rail. That
+50 nA is an assumption that stands for the switched domain's junction and off currents. On
+the slice asleep the whole KAPWR current is 0.43 nA at tt and 0.55 nA at ss (`doc/sleep.md`),
+which bounds the current into the rail from above. With the rail at 10 % the bleeder sinks
+over 40 times the 50 nA, so its length is set by the wake of a chain instead. A stage that is
+still asleep sinks `i_bleed_full_a` from a rail that an earlier stage is waking (see below),
+and the 4 um length keeps that sink to half of what a 2 um bleeder sinks. A longer bleeder
+would slow the collapse of the rail. The slice's rail, about 185 fF behind one hdrsw_1, is at
+0.27 % of supply 60 ns after SLEEP rises at ss (`doc/sleep.md`). The figure `i_bleed_awake_a`
+above also holds the driver's leakage, so it bounds the bleeder's current while awake from
+above.
 
 ### Waking the block's domain
 
@@ -217,36 +220,61 @@ settles. The rail at release can be no higher than that settled level, VDD less 
 drop at the load, so the 95 % rests on the load and on the detector's hold. A longer KAPWR
 delay would not raise it, and a higher threshold would stall the trickle stages (design
 review T9) and, at the spread above, stop some chains. Run with `signoff sim
-signoff/rekeep.toml hdrsw1_wake --samples 0 --at cblock=1.08p,2.16p,3.24p,5.4p` at the same
-commit, the bench still gives 95.5 % (tt) and 95.4 % (ss) for three times the block's domain,
+signoff/rekeep.toml hdrsw1_wake --samples 0 --at cblock=1.08p,2.16p,3.24p,5.4p` on the same
+tree, the bench still gives 95.5 % (tt) and 95.3 % (ss) for three times the block's domain,
 3.24 pF, and 94.3 % and 94.4 % for 5.4 pF.
 
 A stage stalls when its on-resistance times the current drawn from the rail exceeds VDD less
 its detector's threshold. In the block the first stage wakes against the domain's load and
-the bleeders of the seven stages still asleep, each of which sinks `i_bleed_full_a`. By hand,
-with 537 and 732 ohm, the first stage's rail settles near 91.7 % (tt) and 92.2 % (ss), a little
-above the highest threshold over the mismatch samples. The chain of eight in `hdrsw1_chain`
-shows it, with its first stage released at 90.8 to 91.2 % over 30 samples at tt.
+the bleeders of the seven stages still asleep, each of which sinks `i_bleed_full_a`, 98 uA in
+all at tt. The bench `hdrsw1_margin` finds the rail at which the first stage settles under
+that load, then forces the rail slowly up past the same cell's detector, and prints the
+difference of the two, the stage's margin. The margin is smallest with slow transistors at
+1.6 V and 25 C, where the first stage settles at 93.1 % against a rising threshold of 88.6 %,
+a margin of 4.5 % of supply. Over 64 mismatch samples there the margin is 2.8 to 6.5 % with a
+sigma of 0.84 %, nearly all of it from the detector, so the mean less three sigma is 1.9 %
+(row `hdrsw1_first_stage_margin_mismatch`, at least 1 %). The chain of eight in
+`hdrsw1_chain` wakes in each of 64 mismatch samples at that crossing, its first stage released
+9.4 to 12.2 ns after SLEEP falls (`signoff sim signoff/rekeep.toml hdrsw1_chain --corner
+ss_100C_1v60 --at temp=25 --samples 64` on the same tree).
+
+The project's corners are tt at 1.8 V and 25 C and ss at 1.6 V and 100 C, and the rows of
+the header chain also run at the other crossings of 1.6 and 1.8 V with 25 and 100 C, so the
+cells and the block's wake are shown over 25 to 100 C and 1.6 to 1.8 V. Below that range, at
+-40 C with slow transistors and 1.6 V, the block's chain of eight still wakes, in each of 64
+mismatch samples, but the first stage's margin is 3.4 % and its mean less three sigma 0.70 %,
+under the 1 % that the row asks at 25 C (`signoff sim signoff/rekeep.toml hdrsw1_margin
+hdrsw1_chain --corner ss_100C_1v60 --at temp=-40 --samples 64` on the same tree). No other
+figure of the library is taken at -40 C.
 
 | figure | tt | ss |
 |---|---|---|
-| one hdrsw_1 alone, rail when SLEEPOUT falls (`vrail_at_sleepout_pct`, rows `hdrsw1_wake_rail`, `hdrsw1_wake_rail_mismatch`) | 97.07 % (96.97 to 97.12 % over 30 samples) | 96.20 % |
+| one hdrsw_1 alone, rail when SLEEPOUT falls (`vrail_at_sleepout_pct`, rows `hdrsw1_wake_rail`, `hdrsw1_wake_rail_mismatch`) | 97.07 % (97.00 to 97.14 % over 30 samples) | 96.20 % |
 | one hdrsw_1 alone, settled rail (`vrail_settled_pct`) | 97.24 % | 96.24 % |
-| one hdrsw_1 alone, SLEEP to SLEEPOUT (`t_sleepout_fall_ns`) | 5.28 ns | 8.63 ns |
-| one hdrsw_1 alone, SLEEP to the rail at 95 % (`t_rail_95pct_ns`) | 3.66 ns | 5.57 ns |
-| one hdrsw_1 alone, SLEEPOUT after the rail reached 95 % (`t_sleepout_after_95pct_ns`) | 1.62 ns (1.36 to 1.87 ns) | 3.06 ns |
-| chain of two, first SLEEPOUT (`chain2_vrail_first_pct`, `chain2_t_first_ns`) | 96.22 % at 5.41 ns | 95.58 % at 8.78 ns |
-| chain of two, sleep_ack (`chain2_vrail_ack_pct`, `chain2_t_ack_ns`, row `hdrsw1_chain_ack_rail`) | 98.61 % at 7.95 ns | 98.12 % at 13.51 ns |
-| chain of eight, first SLEEPOUT (`chain8_vrail_first_pct`, `chain8_t_first_ns`) | 90.97 % at 8.15 ns (90.77 to 91.19 %, 7.05 to 9.92 ns) | 91.70 % at 11.54 ns |
-| chain of eight, sleep_ack (`chain8_vrail_ack_pct`, `chain8_t_ack_ns`, rows `hdrsw1_block_chain_ack_rail`, `hdrsw1_block_chain_ack_rail_mismatch`) | 99.65 % at 25.56 ns (99.65 % in every sample, 24.44 to 27.44 ns) | 99.53 % at 43.82 ns |
+| one hdrsw_1 alone, SLEEP to SLEEPOUT (`t_sleepout_fall_ns`) | 5.34 ns | 8.73 ns |
+| one hdrsw_1 alone, SLEEP to the rail at 95 % (`t_rail_95pct_ns`) | 3.72 ns | 5.66 ns |
+| one hdrsw_1 alone, SLEEPOUT after the rail reached 95 % (`t_sleepout_after_95pct_ns`) | 1.62 ns (1.39 to 1.92 ns) | 3.07 ns |
+| chain of two, first SLEEPOUT (`chain2_vrail_first_pct`, `chain2_t_first_ns`) | 96.63 % at 5.38 ns | 95.86 % at 8.76 ns |
+| chain of two, sleep_ack (`chain2_vrail_ack_pct`, `chain2_t_ack_ns`, row `hdrsw1_chain_ack_rail`) | 98.61 % at 7.94 ns | 98.12 % at 13.52 ns |
+| chain of eight, first SLEEPOUT (`chain8_vrail_first_pct`, `chain8_t_first_ns`) | 94.08 % at 6.33 ns (93.97 to 94.26 %, 5.84 to 6.83 ns) | 93.82 % at 10.04 ns |
+| chain of eight, sleep_ack (`chain8_vrail_ack_pct`, `chain8_t_ack_ns`, rows `hdrsw1_block_chain_ack_rail`, `hdrsw1_block_chain_ack_rail_mismatch`) | 99.65 % at 23.69 ns (99.65 % in every sample, 23.29 to 24.32 ns) | 99.53 % at 42.29 ns |
+| chain of eight at ss, 1.6 V, 25 C, sleep_ack (the same figures) | | 99.52 % at 38.03 ns |
+| first stage of eight, settled rail (`first_settled_pct`) | 94.21 % | 93.86 % (93.14 % at 25 C) |
+| its detector's rising threshold on a slow ramp (`first_threshold_pct`) | 88.87 % | 88.49 % (88.60 % at 25 C) |
+| its margin, settled rail less threshold (`first_margin_pct`, row `hdrsw1_first_stage_margin`) | 5.34 % | 5.37 % (4.54 % at 25 C) |
+| the same over 64 samples at ss, 1.6 V, 25 C, mean less three sigma (row `hdrsw1_first_stage_margin_mismatch`) | | 1.89 % (2.79 to 6.52 %, sigma 0.84 %) |
 
 Times are from SLEEP's fall and rails are in % of supply. The ranges in brackets are the 30
-mismatch samples at tt.
+mismatch samples at tt, but for the last row. The rows `hdrsw1_block_chain_ack_rail` and
+`hdrsw1_first_stage_margin` hold at each crossing of 1.6 and 1.8 V with 25 and 100 C at both
+corners, with the least sleep_ack rail 99.52 % and the least margin 4.54 %, both at ss, 1.6 V,
+25 C.
 
 ### Layout
 
 From left to right the cell holds the SLEEPOUT NAND, the railgood inverter, the detector,
-the switch over the bias stack and bleeder, and the two driver inverters. The two fingers of
+the switch over the bias stack, the bleeder under an empty stretch of the pfet row, and the
+two driver inverters. The two fingers of
 `xfb` sit under the keeper, with KAPWR on their outer contacts. The gate of `xdetp` and
 `xdetn` is contacted on the VIRTPWR bus, which leaves the det_ref region to `xdetn`'s longer
 gate, and li1 tabs take both det_ref contacts to the met1 track over the nfets. KAPWR is the
@@ -261,10 +289,9 @@ for a measured step. The row `ack_rail_good` passes on the slice (99.7 % at tt, 
 `doc/sleep.md`). On the cell, the rows above show a rail of 96.2 % or more when one hdrsw_1
 wakes the block's domain alone.
 
-The bleeders of the stages still asleep take most of the first stage's margin against a
-stall. Seven of them sink 196 uA at tt, twice the design wake load. With the rail at 10 %, the
-bleeder sinks at least 80 times the 50 nA that it is sized for, so a weaker one would return
-that margin, but it needs more nfet length than the cell has free.
+The cell's width is set by its nfet row, which holds the detector, the bias stack, the
+4 um bleeder and the driver. The pfet row above the bleeder is empty, and a switch of up to
+20 fingers would fit in the same 39 sites.
 
 ## sky130_rk_sc_hd__hdrsw_4: x4 header switch
 
@@ -284,18 +311,17 @@ Verilog model is the same.
 | VPWR | inout, power | met1 rail | passes through, touches no device |
 | VPB, VNB | inout | n-well, p-well | bodies |
 
-The figures are from the working tree that was committed as 1298029 (2026-12-20), with that
-commit's layouts and netlists: size, wiring capacitance and the checks from `signoff run signoff/rekeep.toml --only
-drc,abutment,lvs,pex,lef,original,logic,liberty,arcs,rebuilt`, the switch figures from
-`signoff sim signoff/rekeep.toml hdrsw_ron` (bench `benches/hdrsw_ron.sp`, extracted
-netlists of both cells), and the Liberty figures from `python3 -m rekeep.charz lib --cores 2`
-at input slew 0.053 ns and 0.5 fF. hdrsw_1's figures from the same runs are given beside
-them.
+The figures are from the working tree that was committed as e16811d (2026-12-20), with that
+commit's layouts and netlists: size, wiring capacitance, the checks and the switch figures
+(bench `benches/hdrsw_ron.sp`, extracted netlists of both cells) from `signoff run
+signoff/rekeep.toml`, and the Liberty figures from `python3 -m rekeep.charz lib` in `make
+all`, at input slew 0.053 ns and 0.5 fF. hdrsw_1's figures from the same runs are given
+beside them.
 
 | figure | tt | ss |
 |---|---|---|
 | size | 50 sites, 23.00 x 2.72 um, 62.56 um2 | |
-| wiring capacitance | 31.29 fF | |
+| wiring capacitance | 31.54 fF | |
 | switch | 32 fingers of pfet_01v8_hvt, W 1.0 um, L 0.15 um: 32 um | |
 | on-resistance, \|VDS\| = 50 mV (`hdrsw4_ron_ohm`) | 134.2 ohm | 183.1 ohm |
 | hdrsw_1's, the same bench (`hdrsw1_ron_ohm`) | 536.9 ohm | 732.4 ohm |
@@ -303,12 +329,13 @@ them.
 | off-leakage into the rail held at 0 V, SLEEP high (`hdrsw4_ioff_a`) | 105.7 pA | 83.0 pA |
 | hdrsw_1's, the same bench (`hdrsw1_ioff_a`) | 26.4 pA | 20.8 pA |
 | ratio of the two (`ioff_ratio`, row `hdrsw4_ioff_ratio`, 3.5 to 4.5) | 4.00 | 4.00 |
-| switch gate, 10 to 90 %, rising / falling (`hdrsw4_gate_rise_ps`, `hdrsw4_gate_fall_ps`) | 611 / 374 ps | 836 / 560 ps |
-| hdrsw_1's (`hdrsw1_gate_rise_ps`, `hdrsw1_gate_fall_ps`) | 251 / 198 ps | 348 / 292 ps |
-| SLEEP to the switch gate at half supply, off / on (`hdrsw4_sleep_to_gate_off_ps`, `hdrsw4_sleep_to_gate_on_ps`) | 515 / 483 ps | 723 / 726 ps |
-| SLEEP to SLEEPOUT in the Liberty, rise / fall | 0.139 / 2.440 ns | 0.210 / 4.510 ns |
+| switch gate, 10 to 90 %, rising / falling (`hdrsw4_gate_rise_ps`, `hdrsw4_gate_fall_ps`) | 684 / 398 ps | 931 / 596 ps |
+| hdrsw_1's (`hdrsw1_gate_rise_ps`, `hdrsw1_gate_fall_ps`) | 327 / 227 ps | 449 / 336 ps |
+| SLEEP to the switch gate at half supply, off / on (`hdrsw4_sleep_to_gate_off_ps`, `hdrsw4_sleep_to_gate_on_ps`) | 543 / 506 ps | 760 / 760 ps |
+| hdrsw_1's (`hdrsw1_sleep_to_gate_off_ps`, `hdrsw1_sleep_to_gate_on_ps`) | 294 / 405 ps | 426 / 607 ps |
+| SLEEP to SLEEPOUT in the Liberty, rise / fall | 0.139 / 2.446 ns | 0.210 / 4.519 ns |
 | SLEEP capacitance in the Liberty | 2.11 fF | 2.06 fF |
-| leakage in the Liberty, awake / asleep | 16.5 / 93.7 pW | 40.6 / 80.2 pW |
+| leakage in the Liberty, awake / asleep | 16.4 / 93.7 pW | 38.2 / 80.2 pW |
 
 The on-resistance and the off-leakage follow the width. By the device figures of hdrsw_1's
 section, 4295 / 32 = 134 ohm at tt and 5834 / 32 = 182 ohm at ss, and 32 x 3.3 pA = 106 pA at
@@ -316,10 +343,10 @@ tt and 32 x 2.3 pA = 74 pA at ss. As for hdrsw_1 and in the device sweep, the of
 lower at ss than at tt.
 
 Gate driver. The driver is hdrsw_1's, so it drives four times the gate. The switch gate's edges
-are 2.4 times (rising, switch off) and 1.9 times (falling, switch on) as long as hdrsw_1's, and
-SLEEP reaches the gate's half-supply point 0.11 to 0.34 ns later. That is small beside the
+are 2.1 times (rising, switch off) and 1.8 times (falling, switch on) as long as hdrsw_1's, and
+SLEEP reaches the gate's half-supply point 0.10 to 0.33 ns later. That is small beside the
 wake of a domain (several ns, see hdrsw_1's section), and the Liberty's SLEEP to SLEEPOUT grows
-by 0.005 to 0.008 ns rising and 0.016 to 0.022 ns falling.
+by 0.004 to 0.006 ns rising and 0.013 to 0.018 ns falling.
 
 ### Layout
 
@@ -783,6 +810,24 @@ crossing and the time from SLEEP (`chain2_*` and `chain8_*`). A stage that stall
 threshold leaves a measure without a value, which voids the run and fails the rows
 `hdrsw1_chain_ack_rail`, `hdrsw1_block_chain_ack_rail` and
 `hdrsw1_block_chain_ack_rail_mismatch`.
+
+### Header margin (`hdrsw1_margin`)
+
+Eight hdrsw_1 share one rail with `cblock` and `rwake` and an ideal KAPWR, as the block's
+chain does while its first stage wakes. SLEEP is held low on the first stage and high on the
+seven others, and the first stage's SLEEPOUT carries 10 fF. An operating point gives the rail
+at which the first stage settles (`first_settled_pct`). A source then drives the rail through
+1 mohm, at 0 V for 100 ns, so that the detector is reset, then to 80 % of VDD and on to VDD
+over 2 us. The rail where the first stage's SLEEPOUT falls through half supply is its
+detector's rising threshold (`first_threshold_pct`). Both are read on one cell in one run, so
+a mismatch sample moves them together, and `first_margin_pct` is the settled rail less the
+threshold, in % of supply. Rows `hdrsw1_first_stage_margin` (each crossing of 1.6 and 1.8 V
+with 25 and 100 C) and `hdrsw1_first_stage_margin_mismatch` (64 samples at ss, 1.6 V, 25 C,
+mean less three sigma) ask for 1 % or more. At 0 or below, the stage never releases its
+SLEEPOUT, and close to 0 the detector takes long to overcome its keeper, so the rows keep 1 %
+of supply in hand. By hand at tt, 537 ohm times the 90 uA of the wake load at 94 % of VDD and
+the 98 uA of the seven bleeders is 0.101 V, a settled rail of 94.4 %, against 94.2 % from the
+bench.
 
 ### Tap (`tap`)
 

@@ -194,7 +194,7 @@ OpenSTA 3.1.0 and Yosys read both files with no warning (signoff's liberty check
 
 These figures are from `make lib` on the working tree of issue 8 (2026-12-20, the `lib/`
 committed with this page, `build/charz/`). On these files signoff's logic, liberty and arcs
-checks pass for rdfxtp_1 and hdrsw_1 at both corners. Delays are at input slew 0.053 ns and
+checks pass for rdfxtp_1 at both corners. Delays are at input slew 0.053 ns and
 0.5 fF, and constraints at CLK slew 0.01 ns and D slew 0.01 ns.
 
 | figure | tt_025C_1v80 | ss_100C_1v60 |
@@ -207,9 +207,6 @@ checks pass for rdfxtp_1 and hdrsw_1 at both corners. Delays are at input slew 0
 | rdfxtp_1 pin capacitance CLK / D / SAVE / RESTORE | 1.54 / 1.52 / 3.04 / 3.43 fF | 1.48 / 1.46 / 2.96 / 3.34 fF |
 | rdfxtp_1 Q max_capacitance | 0.141 pF | 0.103 pF |
 | rdfxtp_1 leakage, least to most of 8 states | 19.8 to 33.2 pW | 42.5 to 47.7 pW |
-| hdrsw_1 SLEEP to SLEEPOUT, rise / fall | 0.133 / 2.209 ns | 0.201 / 4.242 ns |
-| hdrsw_1 SLEEP capacitance | 2.11 fF | 2.06 fF |
-| hdrsw_1 leakage, awake / asleep | 16.3 / 28.6 pW | 34.1 / 39.7 pW |
 
 The AO buffers' figures are from `python3 -m rekeep.charz lib` on the tree of commit 718043d
 (2026-12-20, issue 15), with their pfets pfet_01v8_hvt, whose output is that commit's `lib/`.
@@ -229,19 +226,19 @@ transitions are at input slew 0.053 ns and 0.5 fF, the first load of every grid.
 | aoclkbuf_4 | tt_025C_1v80 | 0.098 / 0.111 ns | 0.022 / 0.020 ns | 2.21 fF | 0.386 pF | 2.9 / 10.4 pW |
 | aoclkbuf_4 | ss_100C_1v60 | 0.153 / 0.158 ns | 0.035 / 0.029 ns | 2.17 fF | 0.273 pF | 6.8 / 8.4 pW |
 
-hdrsw_4's figures are from `python3 -m rekeep.charz lib --cores 2` on the working tree that
-was committed as 1298029 (2026-12-20), with that commit's layouts and netlists. Its output is
-the `lib/` of that commit. Every other cell's group came
-out unchanged. On these files signoff's logic, liberty and arcs checks pass for hdrsw_4 at both
-corners (`signoff run signoff/rekeep.toml --only logic,liberty,arcs,rebuilt`). Delays are at
-input slew 0.053 ns and 0.5 fF, with hdrsw_1's from the same run beside them.
+The headers' figures are from `python3 -m rekeep.charz lib` in `make all` on the working tree
+that was committed as e16811d (2026-12-20), with the 4 um bleeder of issue 23. Its output is
+the `lib/` of that commit, in which every other cell's group came out unchanged. On these
+files signoff's logic, liberty and arcs checks pass for both headers at both corners
+(`signoff run signoff/rekeep.toml` on the same tree). Delays are at input slew 0.053 ns and
+0.5 fF.
 
 | cell | corner | SLEEP to SLEEPOUT, rise / fall | SLEEP capacitance | leakage, awake / asleep |
 |---|---|---|---|---|
-| hdrsw_4 | tt_025C_1v80 | 0.139 / 2.440 ns | 2.11 fF | 16.5 / 93.7 pW |
-| hdrsw_4 | ss_100C_1v60 | 0.210 / 4.510 ns | 2.06 fF | 40.6 / 80.2 pW |
-| hdrsw_1 | tt_025C_1v80 | 0.134 / 2.424 ns | 2.12 fF | 16.5 / 28.6 pW |
-| hdrsw_1 | ss_100C_1v60 | 0.202 / 4.488 ns | 2.06 fF | 40.6 / 41.3 pW |
+| hdrsw_4 | tt_025C_1v80 | 0.139 / 2.446 ns | 2.11 fF | 16.4 / 93.7 pW |
+| hdrsw_4 | ss_100C_1v60 | 0.210 / 4.519 ns | 2.06 fF | 38.2 / 80.2 pW |
+| hdrsw_1 | tt_025C_1v80 | 0.135 / 2.433 ns | 2.11 fF | 16.4 / 28.6 pW |
+| hdrsw_1 | ss_100C_1v60 | 0.204 / 4.501 ns | 2.06 fF | 38.2 / 41.3 pW |
 
 You can find rdfxtp_1 beside the kit's dfxtp_1, on the same decks and beside the kit's own
 Liberty, in `doc/charz_compare.md`. That report is made by `make kit-compare`, outside CI,
@@ -265,11 +262,12 @@ with the four AO buffers, 32.
 | the same on the working tree of commit 1298029, with hdrsw_4 (36 decks), beside other work | 852 CPU-s, 451 s wall, of which hdrsw_4 109 CPU-s |
 | `python3 -m rekeep.charz lib` (8 cores) on the tree of commit a15e15b, the AO buffers on pfet_01v8_hvt | 859 CPU-s, 162 s wall, of which the AO buffers 188 CPU-s |
 | the same on the tree of commit 718043d, aoclkbuf_4's output pfets 0.68 um | 735 CPU-s, 147 s wall, of which the AO buffers 160 CPU-s |
+| the same in `make all` on the working tree of commit e16811d, the headers' bleeders 4 um | 952 CPU-s, of which hdrsw_1 77 CPU-s and hdrsw_4 131 CPU-s |
 
 The runs of issue 8 are over the budget of 12 CPU-minutes (720 s), by 5 to 44 %, and the
 runs of issue 13, on the same decks, are 41 to 42 % under it. The runs of issue 15 are
 19 % under, 4 % over and 2 % under it for the whole library of seven cells, and 18, 19 and
-2 % over it with hdrsw_4 as well. The four AO buffers took 139 to 188 CPU-s of that, within
+2 % over it with hdrsw_4 as well. The run of issue 23 is 32 % over it. The four AO buffers took 139 to 188 CPU-s of that, within
 the 6 CPU-minutes (360 s) that issue 15 gives them. The budget stays
 listed in `signoff/pending` (`charz:budget`) until runs on more than one machine meet it. The spread is
 the machine's, because the CPU time of one deck moves with what runs beside it. Loading the models costs 7 to 10 s a

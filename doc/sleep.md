@@ -209,10 +209,9 @@ the tree of commit e23a24c with this patch).
 
 ### Results
 
-The figures below come from `signoff sim signoff/rekeep.toml sleep`, `sleep_retained` and
-`sleep_collapsed` at each corner on the tree of commit afc0ca7, whose slice is that of
-718043d. They simulate signoff's extracted slice (c-only parasitics) with the kit's
-`combined` models. The slice has its AO clock tree (an aoclkbuf_4 root and an aoclkbuf_2
+The figures below come from `signoff run signoff/rekeep.toml` on the working tree that was
+committed as e16811d, whose slice has the hdrsw_1 with the 4 um bleeder. They simulate
+signoff's extracted slice (c-only parasitics) with the kit's `combined` models. The slice has its AO clock tree (an aoclkbuf_4 root and an aoclkbuf_2
 leaf) and its AO control buffers (an aobuf_4 on `save` and on `restore`, an aobuf_2 on
 `sleep`), all on pfet_01v8_hvt.
 
@@ -222,26 +221,26 @@ leaf) and its AO control buffers (an aobuf_4 on `save` and on `restore`, an aobu
 | control bits lost (`lost_unrestored_pct`, row `lost_unrestored`) | 100 % | 100 % |
 | write errors (`write_errors`) | 0 | 0 |
 | switched nets scrambled (`scrambled_nets`) | 88 | 88 |
-| rail asleep (`vpwr_asleep_pct`, row `collapsed`) | 0.032 % | -0.013 % |
-| rail before RESTORE (`vpwr_awake_pct`, row `woken`) | 99.997 % | 99.990 % |
-| rail at sleep_ack (`vpwr_at_ack_pct`, row `ack_rail_good`) | 99.68 % | 99.83 % |
-| lowest rail, every bit toggling (`vpwr_loaded_min_pct`, row `loaded`) | 90.32 %, under 95 | 92.20 %, under 95 |
-| clock swing asleep (`clk_asleep_swing_pct`) | 108.4 % | 113.0 % |
+| rail asleep (`vpwr_asleep_pct`, row `collapsed`) | -0.007 % | 0.266 % |
+| rail before RESTORE (`vpwr_awake_pct`, row `woken`) | 99.998 % | 99.990 % |
+| rail at sleep_ack (`vpwr_at_ack_pct`, row `ack_rail_good`) | 99.70 % | 99.81 % |
+| lowest rail, every bit toggling (`vpwr_loaded_min_pct`, row `loaded`) | 90.31 %, under 95 | 92.18 %, under 95 |
+| clock swing asleep (`clk_asleep_swing_pct`) | 109.5 % | 113.3 % |
 | clock edges missed asleep, of 5 (`clk_asleep_missed_edges`) | 0 | 0 |
-| SLEEP falling to the rail at 95 % (`t_wake_ns`) | 1.13 ns | 1.74 ns |
-| SLEEP falling to sleep_ack falling (`t_ack_ns`) | 2.76 ns | 4.91 ns |
-| rail from 10 % to 80 % (`t_rail_10_80_ns`) | 0.201 ns | 0.225 ns |
+| SLEEP falling to the rail at 95 % (`t_wake_ns`) | 1.18 ns | 1.82 ns |
+| SLEEP falling to sleep_ack falling (`t_ack_ns`) | 2.79 ns | 4.95 ns |
+| rail from 10 % to 80 % (`t_rail_10_80_ns`) | 0.193 ns | 0.232 ns |
 | switch at \|VDS\| = 50 mV (`ron_ohm`) | 536.9 ohm | 732.4 ohm |
-| domain at 87.5 % of VDD (`c_domain_ff`) | 183.6 fF | 187.1 fF |
-| wake time over the RC estimate (`wake_methods_ratio`) | 1.22 | 1.01 |
-| peak KAPWR current during wake and toggling (`kapwr_inrush_ma`) | 0.480 mA | 0.299 mA |
-| lowest KAPWR at the slice (`kapwr_droop_pct`) | 6.60 % below VDD | 3.67 % below VDD |
-| KAPWR current awake (`kapwr_awake_na`) | 0.365 nA | 0.431 nA |
-| KAPWR current asleep, transient (`kapwr_asleep_na`) | 0.434 nA | 0.542 nA |
+| domain at 87.5 % of VDD (`c_domain_ff`) | 184.8 fF | 188.5 fF |
+| wake time over the RC estimate (`wake_methods_ratio`) | 1.16 | 1.03 |
+| peak KAPWR current during wake and toggling (`kapwr_inrush_ma`) | 0.503 mA | 0.262 mA |
+| lowest KAPWR at the slice (`kapwr_droop_pct`) | 7.18 % below VDD | 3.29 % below VDD |
+| KAPWR current awake (`kapwr_awake_na`) | 0.363 nA | 0.430 nA |
+| KAPWR current asleep, transient (`kapwr_asleep_na`) | 0.431 nA | 0.552 nA |
 | KAPWR current asleep, DC point (`kapwr_asleep_op_na`) | 0.429 nA | 0.548 nA |
-| transient over DC point (`kapwr_asleep_methods_ratio`) | 1.01 | 0.99 |
-| lean benches: `sleep_retained` bits lost, `sleep_collapsed` rail | 0, 0.032 % | 0, -0.014 % |
-| lean bench `sleep_collapsed`: clock edges missed asleep, swing | 0, 109.2 % | 0, 112.7 % |
+| transient over DC point (`kapwr_asleep_methods_ratio`) | 1.00 | 1.01 |
+| lean benches: `sleep_retained` bits lost, `sleep_collapsed` rail | 0, -0.014 % | 0, 0.233 % |
+| lean bench `sleep_collapsed`: clock edges missed asleep, swing | 0, 112.1 % | 0, 113.4 % |
 
 `loaded` fails at both corners and stands in `signoff/pending`. The slice has one hdrsw_1
 (8 um) for its four bits, the stand-in for the block's width per bit, and the rail dips while
@@ -258,9 +257,9 @@ Note that the wake at tt is faster than at ss but draws more peak current, so KA
 more at tt. The wake of one hdrsw_1 on the block's whole domain, the slowest case, is
 covered by the hdrsw_1 benches `hdrsw1_wake` and `hdrsw1_chain` (`doc/cells.md`).
 
-The full bench's ngspice runs took 170 CPU-s at each corner (its own `ngspice_cpu_s`, run
-beside other simulations), `sleep_retained` 104 CPU-s at both corners and `sleep_collapsed`
-22 CPU-s at both corners (`/usr/bin/time` around `signoff sim`).
+In that run the full bench's ngspice runs took 168 CPU-s at tt and 163 CPU-s at ss (its own
+`ngspice_cpu_s`, beside other simulations), `sleep_retained` 99 CPU-s and `sleep_collapsed`
+20 CPU-s over both corners (the same figure).
 
 ### Running the bench
 
