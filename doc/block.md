@@ -92,9 +92,9 @@ falling, from the Liberty at a 0.1 ns input edge), and it is the smaller cell.
 | `chain[0]` | aobuf_2 | 1 SLEEP pin | 2.0 / 4.8 fF | 0.045 / 0.062 ns |
 
 The loads and edges come from OpenROAD's `report_net` and the pins' slews on the routed
-block's SPEF of the run on the tree of commit 360c6bd, with that commit's `lib/`. With the aoclkbuf_2 at 262 fF and the
-aobuf_4 at 484 fF of `max_capacitance` at ss, every one of these nets is far inside its
-driver's limits.
+block's SPEF of the run on the tree of commit 360c6bd, with that commit's `lib/`. With the
+aoclkbuf_2 at 262 fF and the aobuf_4 at 484 fF of `max_capacitance` at ss, every one of these
+nets is far inside its driver's limits.
 
 ## Stand-ins
 

@@ -264,15 +264,16 @@ with the four AO buffers, 32.
 | the same on the tree of commit 718043d, aoclkbuf_4's output pfets 0.68 um | 735 CPU-s, 147 s wall, of which the AO buffers 160 CPU-s |
 | the same in `make all` on the working tree of commit e16811d, the headers' bleeders 4 um | 952 CPU-s, of which hdrsw_1 77 CPU-s and hdrsw_4 131 CPU-s |
 
-The runs of issue 8 are over the budget of 12 CPU-minutes (720 s), by 5 to 44 %, and the
-runs of issue 13, on the same decks, are 41 to 42 % under it. The runs of issue 15 are
-19 % under, 4 % over and 2 % under it for the whole library of seven cells, and 18, 19 and
-2 % over it with hdrsw_4 as well. The run of issue 23 is 32 % over it. The four AO buffers took 139 to 188 CPU-s of that, within
-the 6 CPU-minutes (360 s) that issue 15 gives them. The budget stays
-listed in `signoff/pending` (`charz:budget`) until runs on more than one machine meet it. The spread is
-the machine's, because the CPU time of one deck moves with what runs beside it. Loading the models costs 7 to 10 s a
-process. With ngspice's default trtol the constraint and pulse decks took about half as
-much, with the uneven tables described above. Per corner, the working-tree run took:
+The runs of issue 8 are over the budget of 12 CPU-minutes (720 s), by 5 to 44 %, and the runs
+of issue 13, on the same decks, are 41 to 42 % under it. The runs of issue 15 are 19 % under,
+4 % over and 2 % under it for the whole library of seven cells, and 18, 19 and 2 % over it
+with hdrsw_4 as well. The run of issue 23 is 32 % over it. The four AO buffers took 139 to 188
+CPU-s of that, within the 6 CPU-minutes (360 s) that issue 15 gives them. The budget stays
+listed in `signoff/pending` (`charz:budget`) until runs on more than one machine meet it. The
+spread is the machine's, because the CPU time of one deck moves with what runs beside it.
+Loading the models costs 7 to 10 s a process. With ngspice's default trtol the constraint and
+pulse decks took about half as much, with the uneven tables described above. Per corner, the
+working-tree run took:
 
 | deck | CPU time |
 |---|---|

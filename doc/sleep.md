@@ -211,9 +211,9 @@ the tree of commit e23a24c with this patch).
 
 The figures below come from `signoff run signoff/rekeep.toml` on the working tree that was
 committed as e16811d, whose slice has the hdrsw_1 with the 4 um bleeder. They simulate
-signoff's extracted slice (c-only parasitics) with the kit's `combined` models. The slice has its AO clock tree (an aoclkbuf_4 root and an aoclkbuf_2
-leaf) and its AO control buffers (an aobuf_4 on `save` and on `restore`, an aobuf_2 on
-`sleep`), all on pfet_01v8_hvt.
+signoff's extracted slice (c-only parasitics) with the kit's `combined` models. The slice has
+its AO clock tree (an aoclkbuf_4 root and an aoclkbuf_2 leaf) and its AO control buffers (an
+aobuf_4 on `save` and on `restore`, an aobuf_2 on `sleep`), all on pfet_01v8_hvt.
 
 | figure | tt | ss |
 |---|---|---|
